@@ -1,0 +1,50 @@
+# Kisqua build: xschem leaf cells to SPICE, the lock run at typical, the tests and the sign-off
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/kisqua.toml
+CORNER := typ_1p20V_27C
+LOOP_RUN := build/signoff/kisqua.sim.loop/spec/loop/$(CORNER)
+
+CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all setup netlists lock test pytest signoff clean
+
+all: netlists
+
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a broken schematic, so the subcircuit line is checked
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# LOCK AT TYPICAL
+# The plot is committed as doc/figures/lock_transient.png.
+lock: setup netlists
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@mkdir -p doc/figures
+	$(PYTHON) -m kisqua.plot $(LOOP_RUN)/loop.txt doc/figures/lock_transient.png \
+	  "Transistor loop, schematic, bench loop at $(CORNER) (kisqua.plot)"
+
+# TESTS AND SIGN-OFF
+test: setup netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

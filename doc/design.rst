@@ -1,0 +1,151 @@
+Kisqua design
+=============
+
+Kisqua is an integer-N charge-pump PLL that makes four 6.0 GHz phases from a 250 MHz reference with
+N = 24. The oscillator is a ring of two LC tanks coupled through transformers, so the passives set the
+frequency and the phases sit 90 degrees apart. The first build has every analog block as a transistor
+schematic on IHP SG13G2 and closes the loop in ngspice at the typical corner. The logic, the loop model
+and the drawn tank core come later.
+
+Loop
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - source
+   * - f_ref, N, f_out
+     - 250 MHz, 24, 6.000 GHz
+     - specification
+   * - I_cp
+     - 200 uA up and down
+     - ``cp``
+   * - K_vco at lock
+     - -173.5 MHz/V at mid-window, -133 to -183 MHz/V over 0.3 to 0.9 V
+     - ``tune``, middle band, typ_1p20V_27C, schematic
+   * - R, C1, C2
+     - 12 kohm, 50 pF, 0.35 pF own part (0.7 pF on vtune with the varactors)
+     - ``lf``
+   * - tuning window
+     - 0.3 V to vdd - 0.3 V
+     - pump compliance at 1.14 V
+
+The oscillator's gain is negative: the varactors' gates take vtune and their tank-side nodes sit at vbvar,
+so a higher vtune adds capacitance. The macro therefore wires the detector's up output to the pump's
+sinking input, so a leading reference pulls vtune down and the frequency up.
+
+Blocks
+------
+
+Leaf cells are xschem schematics under ``xschem/``, netlisted by the Makefile into ``build/xschem/``.
+The transformer, the QVCO and the macro are hand-written SPICE under ``spice/``. Each cell has a note under
+``doc/notes/`` with its sizes and results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - devices
+   * - ``qvco_core``
+     - p1i n1i p1q n1q p2i n2i p2q n2q vtune vbvar band4..band0 trim5..trim0 vdd vss
+     - 88 MOS, 52 rppd, 57 cap_cmim
+   * - ``qvco_feed``
+     - ct1i ct1q ct2i ct2q ibias vdd vss
+     - 5 MOS, 3 rppd, 3 cap_cmim
+   * - ``clkbuf``
+     - inp inn outp outn tapp tapn ibias vbcm vdd vss
+     - 26 MOS, 16 rppd, 12 cap_cmim
+   * - ``div2_cml``
+     - ckp ckn outp outn ibias vdd vss
+     - 13 MOS, 6 rppd, 2 cap_cmim
+   * - ``div6_tspc``
+     - inp inn fb rst_n vclk vss
+     - 36 MOS, 2 rppd, 3 cap_cmim
+   * - ``pfd``
+     - ref fb up upb dn dnb vclk vss
+     - 22 MOS, 2 sg13g2_dfrbp_1, 1 sg13g2_nand2_1, 4 sg13g2_inv_1
+   * - ``cp``
+     - up upb dn dnb out cal_hold vref ibias vdd vss
+     - 40 MOS, 3 cap_cmim
+   * - ``lf``
+     - in vss
+     - 1 rppd, 2 cap_cmim
+   * - ``vreg``
+     - en vref vclk vdd vss
+     - 12 MOS, 2 rppd, 3 cap_cmim
+   * - ``bias``
+     - en ib_feed ib_bufi ib_bufq ib_div1 ib_div2 ib_dummy ib_cp ib_mon vbvar vbcm vref vdd vss
+     - 47 MOS, 5 rppd, 5 cap_cmim
+   * - ``qmon``
+     - i_p q_p i_n q_n dac6..dac0 chop en clk cmp_out vdd vss
+     - 36 MOS, 8 rppd, 2 cap_cmim
+
+The macro ``kisqua`` has the ports ref, i_p i_n q_p q_n, fb, band4..band0, trim5..trim0, cal_hold,
+div_rst_n, en, mon_en, chop, dac6..dac0, cmp_out, vdd and vss. It adds estimated wire loads between the
+blocks at 0.15 fF/um.
+
+Where the build departs from the plan
+-------------------------------------
+
+- The CML-to-CMOS stage and the drivers of both clock buffers run from vdd, not from vclk, because the
+  kit's inverters cannot drive 150 fF at 6 GHz from 0.95 V (note: clkbuf drive limit). The drivers'
+  supply sensitivity therefore enters the ripple budget without the regulator's rejection.
+- vclk is 1.00 V and feeds only div6_tspc and the detector. At 0.95 V the divide-by-6 was marginal at the
+  slow corner (note: div TSPC slow corner).
+- vbcm, the buffers' input bias, is 1.00 V, because the CML input pair's tail needs the headroom at the
+  slow corner (note: clkbuf input bias).
+- The second div2_cml runs from 25 uA, half the other bias currents.
+- The pump has a vref input for cal_hold, and the monitor takes the reference as its comparator clock.
+- ``coil_mismatch`` acts on the secondary of transformer I, where 1 % moves the quadrature by 3.0
+  degrees at typical against 0.7 degree on a primary (``qvco_trim``, schematic; second review, case S2).
+
+Loop bench
+----------
+
+``benches/loop.sp`` runs the whole macro with 150 fF on every phase, the reference from a kit buffer
+(sg13g2_buf_4) on its own supply, and every control through 1 kohm. The band code comes from the tune
+bench per corner (13 at typical, 7 slow, 19 fast) and trim is 32. Two 5 ns pre-runs with the divider in
+reset measure the frequency at vtune 0.5 V and 0.7 V, from which the bench finds the lock voltage and
+starts vtune 10 mV on the slow side of it. A third run releases the divider and times its first fb edge
+after the release, and the closed-loop run then places the first reference edge 100 ps before that
+edge. The detector's flip-flops start cleared, and a sink of the running load's size holds vreg at its
+running point in the operating point and is released in the first picosecond (note: vreg load step). The loop runs
+0.5 us with trap integration and a 3.333 ps step (50 steps a 6 GHz cycle). ``kisqua.loop`` judges the
+record by the lock rule and prints locked, static_phase_error_ps and power_mw.
+
+CPU
+---
+
+A PSP transistor costs about 9 us and an rppd resistor (its OSDI model) about 5.4 us a Newton iteration
+here, and the loop takes about 3.9 iterations a time step. The plan counted 2.7 s of CPU per simulated
+ns for a 300-transistor loop; the first build had about 640 transistor equivalents and took 11.2 s per
+ns (note: loop CPU).
+
+Wall-clock times of single runs on this machine, with six to eight other ngspice runs sharing its eight
+cores (schematic, ``signoff sim``, one thread a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - minutes
+   * - ``loop``, first build (about 600 transistor equivalents)
+     - typ_1p20V_27C
+     - 84
+   * - ``loop``, this build (about 515 transistor equivalents)
+     - typ_1p20V_27C, slow_1p14V_125C
+     - 66, 68
+   * - ``tune``
+     - typ, slow, fast
+     - 17, 16, 20
+   * - ``cm``
+     - typ, slow, fast
+     - 7, 6, 7
+
+``signoff run`` runs ``loop``, ``tune`` and ``cm`` at the three corners, nine runs on eight cores, so
+its critical path is one loop run. That is over the plan's 30-minute aim and its 60-minute critical
+path; the corners need the specification's two-run substitute, which stands on the pending list.

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was checked before any circuit was drawn by working concrete failing cases through it: headroom,
+range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run.
+Every fault found was fixed in the plan. The tables keep each fault with the test or run that now covers it.
+"Pending" names the part that will cover it, and the item stands on the pending list (``signoff/pending``)
+until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Each secondary's centre tap went to its own primary's tap, so each pair's gates sat on the other
+       stage's drains. For common mode the two stages formed a latch with a loop gain of several hundred,
+       and at power-up one pair ended in triode and the other off, so the ring never started. A symmetric
+       operating point and a kick on both tanks miss it.
+     - serious
+     - Each secondary's tap goes through its centre-tap resistor to the primary tap of the stage whose
+       gates it drives, so every pair is biased from its own drains and the common-mode DC loop is
+       negative (``qvco_feed``).
+     - ``cm`` bench: kick on both tanks, kick on one stage's taps, supply ramp with 1 % source mismatch
+       (row no_cm_oscillation, tap agreement and start-up printed). The broken-tie .ac run is pending.
+   * - R2
+     - A varactor tied straight to the tank (common mode one Vgs) has its C-V step outside the tuning
+       window, so Kvco is near zero where the band search parks and bands fail to overlap.
+     - serious
+     - Each varactor is AC-coupled through cap_cmim and its tank-side node is biased from vbvar, a
+       replica voltage that puts the step mid-window at every corner.
+     - ``tune`` bench: Kvco of each segment at 0.3 to 0.9 V on the middle band. The run at the
+       crossings is pending.
+   * - R3
+     - The first lock rule passed a dead pump, since from a small start the error drifts only about
+       10 ps in 0.4 us with counts still right and vtune flat.
+     - serious
+     - The loop starts 100 ps late with vtune 10 mV on the slow side and must correct in the right
+       direction within ten cycles, then hold exact counts, a 10 ps error span and a 2 mV vtune span.
+     - ``loop`` bench (row lock_typical) and the unit tests of ``kisqua.lock`` on synthetic records. The
+       circuit fault with the pump cut is pending (it needs the pump bench).
+   * - R4
+     - The ripple budget took 40 ps/V for the clock buffers, but two CMOS stages into 150 fF move
+       2.9 to 5.1 ps for 20 mV, so the sum reached 6 to 9 ps against 4.
+     - serious
+     - A regulated rail, vclk, with 20 dB rejection at 10 MHz feeds every CMOS clock stage. Pushing
+       target 25 MHz/V. In the build only div6_tspc and the detector use vclk, because the kit's
+       inverters cannot drive 150 fF at 6 GHz from it; the buffers' drivers run from vdd and move
+       2.6 ps pp for the ripple case (``clkbuf_char``), so the budget is open again.
+     - Pending: ``push`` bench and the model's ripple_jitter row.
+   * - R5
+     - The counter sampled fb with the reference, so fb aliased, the band search ended in the top band
+       and loss of lock fired at random.
+     - serious
+     - fb is counted in its own domain behind a synchronised window of 2048 reference cycles.
+     - Pending: the logic and its bench.
+   * - R6
+     - Swapping both the detector halves and the comparator inputs left the comparator offset in the
+       chopped reading, up to 2.5 degrees after trim.
+     - serious
+     - chop swaps only the detector's inputs, and the reading is half the difference of the two trip
+       codes.
+     - Built into ``qmon``. Pending: the ``monitor`` bench with an offset planted on one comparator
+       input.
+   * - R7
+     - CI time did not close: the model bench with a transistor step and a slow band table came to 50 to
+       80 minutes a corner.
+     - serious
+     - ``agreement`` is a bench of its own, the band table uses oscillating starts, and the design
+       document keeps a CPU table and a critical path under 60 minutes.
+     - CI prints each bench's run time; the CPU table in the design document holds the measured times.
+   * - R8
+     - The first filter crossed at 2.9 MHz but gave a closed-loop bandwidth of 4.0 MHz with 1.08 dB
+       peaking.
+     - moderate
+     - R 12 kohm, C1 50 pF, C2 0.7 pF in total.
+     - Built in ``lf``. Pending: the model's loop_bandwidth and loop_peaking rows.
+   * - R9
+     - An NMOS input pair on the tank's 0.45 V common mode left the buffer's tail no headroom.
+     - moderate
+     - The buffer's inputs are AC-coupled and biased at vbcm, alike on all four primaries.
+     - Built in ``clkbuf``; its operating point is printed by its design bench. Pending: the duty rows.
+   * - R10
+     - With banks and varactors on the primaries only, the 90-degree point moved half as far as the
+       primary resonance, so the tuning range fell short.
+     - moderate
+     - Every winding carries the same bank code and varactor.
+     - ``tune`` bench at every corner (rows tuning_low, tuning_high, band_overlap).
+
+Second review
+-------------
+
+A second pass over the plan and the specification worked five more cases by hand. Each held for the plan
+as written. The figures below are from the schematic unless stated, and each names its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A band chosen at one temperature end keeps only the fine range left over from the nearest band for
+       drift to the other end. With the plan's floor of 1.8 steps and a band up to half a step off, about
+       12 MHz remains, and count error and pushing take half of that, less than the drift.
+     - serious
+     - The fine range is sized as one step plus drift, count error and pushing: 30 + 8 + 3 + 3 = 44 MHz.
+       At fixed codes the ring moves 8 MHz from -40 to 125 C (``qvco_drift``, typical process). The tune
+       bench gives a fine range of at least 1.84 steps at the slow corner and 2.27 at typical.
+     - ``tune`` prints the fine range of every band. Pending: the run that holds the code found at each
+       temperature end and checks vtune at the other; it needs the band search.
+   * - S2
+     - The plan did not say which winding carries ``coil_mismatch``. On a primary, 1 % moves the phases
+       by about a degree, so a dead trim could meet the 2.0 degree row. On a secondary it moves them by
+       4.5 to 6 degrees.
+     - serious
+     - ``coil_mismatch`` acts on the secondary of transformer I (``spice/transformer.spice``), and the
+       tankcore bench runs it in both directions. With trim at mid code, +1 % and -1 % on that secondary
+       move the quadrature by +3.0 and -3.1 degrees, and +1 % on the primary by -0.7 degree
+       (``qvco_trim`` at code 32, typ_1p20V_27C, the primary case from a copy of the transformer).
+     - Pending: the ``tankcore`` bench with the trim loop, and a longer sweep with the mismatch on a
+       primary as a make target.
+   * - S3
+     - The push bench stepped vdd and read the settled delay, after the regulator's amplifier had
+       restored vclk, so the 10 MHz rejection that the ripple budget needs was never measured.
+     - serious
+     - ``vreg_char`` applies a 10 MHz ripple with its load running and prints the vdd-to-vclk transfer,
+       and ``clkbuf_char`` prints the drivers' delay under the same ripple. The drivers now run from vdd
+       (see the note on clock-buffer supply), so their sensitivity enters the budget directly.
+     - Pending: the ``push`` bench and the model's ripple_jitter row, which multiply each measured
+       transfer by its delay or frequency sensitivity.
+   * - S4
+     - ``cm_ratio`` took the common mode only at the oscillation frequency, so a common-mode tone at
+       another frequency, for instance 200 mV at 9 GHz beside 600 mV differential, read 0.02 and passed.
+     - serious
+     - ``kisqua.cm`` takes the largest sustained common-mode component at any frequency in the last part
+       of the run, excluding only even harmonics of the differential oscillation.
+     - ``cm`` bench (row no_cm_oscillation) and the test of ``kisqua.cm`` with an off-frequency tone.
+   * - S5
+     - With the counter as its only view of lock, a loop 2 MHz low slips a reference cycle every 12 us
+       while each 2048-cycle window still reads within one count, so loss of lock is never flagged.
+     - serious
+     - The logic's fb counter runs freely, its accumulated count is compared with the reference count,
+       and lock is cleared when the difference moves by two cycles.
+     - Pending: the logic and its bench, with a case at a 2 MHz offset.

@@ -1,0 +1,169 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from kisqua.waves import WaveError, column, crossings
+
+COLUMNS = ("time", "ref", "fb", "vco", "vtune", "vclk", "ivdd", "vdd")
+
+# RULE
+DIVIDE = 24                # VCO cycles in one reference cycle
+WINDOW = 20                # reference cycles judged at the end of the run
+START = 10                 # reference cycles that must move vtune the right way
+MIN_CYCLES = 30
+SPAN_MAX_PS = 10.0
+MEAN_MAX_PS = 50.0
+VTUNE_SPAN_MAX_MV = 2.0
+START_MOVE_MV = 1.0        # least correcting move of vtune over the first cycles
+SAMPLE_LEAD = 0.25         # vtune sample, in reference periods ahead of each ref rising edge
+
+
+class LockError(WaveError):
+    """A loop record that cannot be judged."""
+
+
+@dataclass
+class Lock:
+    locked: bool
+    initial_direction_ok: bool
+    counts_min: int
+    counts_max: int
+    phase_errors_ps: np.ndarray    # window only, NaN where a ref edge has no fb partner
+    vtune_samples: np.ndarray      # window only, volts
+    power_mw: float
+    ref_cycles: int
+    paired: bool
+
+    @property
+    def static_phase_error_ps(self):
+        errors = self.phase_errors_ps[np.isfinite(self.phase_errors_ps)]
+        return abs(errors.mean()) if errors.size else None
+
+    @property
+    def phase_error_span_ps(self):
+        errors = self.phase_errors_ps[np.isfinite(self.phase_errors_ps)]
+        return np.ptp(errors) if errors.size else None
+
+    @property
+    def vtune_span_mv(self):
+        return 1e3 * np.ptp(self.vtune_samples)
+
+    def figures(self):
+        """Figures in print order; one that cannot be computed is left out."""
+        rows = [
+            ("locked", int(self.locked)),
+            ("static_phase_error_ps", self.static_phase_error_ps),
+            ("phase_error_span_ps", self.phase_error_span_ps),
+            ("vtune_span_mv", self.vtune_span_mv),
+            ("counts_min", self.counts_min),
+            ("counts_max", self.counts_max),
+            ("initial_direction_ok", int(self.initial_direction_ok)),
+            ("power_mw", self.power_mw),
+            ("ref_cycles", self.ref_cycles),
+        ]
+        return [(name, value) for name, value in rows if value is not None]
+
+
+def pair_edges(ref_edges, fb_edges, period):
+    """Phase error of each ref edge against its nearest fb edge, in seconds (positive when fb is late).
+
+    A ref edge with no fb edge within half a period gets NaN. Also returns the index of the fb edge
+    taken by each ref edge (-1 where none).
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    errors = np.full(ref_edges.size, np.nan)
+    taken = np.full(ref_edges.size, -1)
+    if fb_edges.size == 0:
+        return errors, taken
+
+    index = np.searchsorted(fb_edges, ref_edges)
+    before = np.clip(index - 1, 0, fb_edges.size - 1)
+    after = np.clip(index, 0, fb_edges.size - 1)
+    nearest = np.where(np.abs(fb_edges[before] - ref_edges) <= np.abs(fb_edges[after] - ref_edges),
+                       before, after)
+    delta = fb_edges[nearest] - ref_edges
+    close = np.abs(delta) < period / 2
+    errors[close] = delta[close]
+    taken[close] = nearest[close]
+    return errors, taken
+
+
+def sample_vtune(time, vtune, edges, period):
+    """vtune once a reference cycle, ahead of each given ref edge.
+
+    Each sample is the mean over one VCO period, so the varactors' feedthrough at the oscillator
+    frequency does not move it.
+    """
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (vtune[1:] + vtune[:-1]) / 2)))
+    stop = np.asarray(edges) - SAMPLE_LEAD * period
+    start = stop - period / DIVIDE
+    if np.any(start < time[0]):
+        raise LockError("a vtune sample falls before the start of the record")
+    return (np.interp(stop, time, integral) - np.interp(start, time, integral)) / (stop - start)
+
+
+def judge(waves, kvco_sign):
+    """Apply the lock rule to a loop record (a dict of columns as read by read_wrdata)."""
+    if kvco_sign not in (-1, 1):
+        raise LockError(f"kvco_sign must be -1 or +1, not {kvco_sign}")
+    time, ref, fb, vco, vtune, vclk, ivdd, vdd = (column(waves, name) for name in COLUMNS)
+
+    # REFERENCE CYCLES
+    ref_edges = crossings(time, ref, np.median(vdd) / 2, "rise")
+    cycles = ref_edges.size - 1
+    if cycles < MIN_CYCLES:
+        raise LockError(f"only {max(cycles, 0)} reference cycles, {MIN_CYCLES} needed to judge lock")
+    period = np.median(np.diff(ref_edges))
+    window = ref_edges[-WINDOW - 1:]
+    inside = (time >= window[0]) & (time <= window[-1])
+
+    # VCO COUNTS
+    vco_edges = crossings(time, vco, 0.0, "rise")
+    counts = np.diff(np.searchsorted(vco_edges, window))
+
+    # PHASE ERROR
+    fb_edges = crossings(time, fb, np.median(vclk[inside]) / 2, "rise")
+    errors, taken = pair_edges(window[:-1], fb_edges, period)
+    nearby = (fb_edges >= window[0] - period / 2) & (fb_edges < window[-2] + period / 2)
+    used = taken[taken >= 0]
+    paired = (used.size == WINDOW and np.unique(used).size == WINDOW
+              and np.count_nonzero(nearby) == WINDOW)
+
+    # VTUNE
+    samples = sample_vtune(time, vtune, window[1:], period)
+
+    # START DIRECTION
+    start_errors, _ = pair_edges(ref_edges[:START], fb_edges, period)
+    start_errors = start_errors[np.isfinite(start_errors) & (start_errors != 0)]
+    direction_ok = False
+    if start_errors.size:
+        wanted = np.sign(start_errors[0]) * kvco_sign
+        moved = sample_vtune(time, vtune, ref_edges[START:START + 1], period)[0] - vtune[0]
+        direction_ok = bool(wanted * moved >= START_MOVE_MV * 1e-3)
+
+    # POWER
+    product = vdd * ivdd
+    window_time = time[inside]
+    power = np.trapezoid(product[inside], window_time) / (window_time[-1] - window_time[0])
+
+    result = Lock(
+        locked=False,
+        initial_direction_ok=direction_ok,
+        counts_min=int(counts.min()),
+        counts_max=int(counts.max()),
+        phase_errors_ps=errors * 1e12,
+        vtune_samples=samples,
+        power_mw=1e3 * power,
+        ref_cycles=cycles,
+        paired=bool(paired),
+    )
+    result.locked = bool(
+        direction_ok
+        and paired
+        and result.counts_min == DIVIDE and result.counts_max == DIVIDE
+        and result.phase_error_span_ps <= SPAN_MAX_PS
+        and result.static_phase_error_ps <= MEAN_MAX_PS
+        and result.vtune_span_mv < VTUNE_SPAN_MAX_MV
+    )
+    return result

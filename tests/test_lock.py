@@ -1,0 +1,220 @@
+import numpy as np
+import pytest
+
+from kisqua import lock
+from kisqua.waves import WaveError
+
+PERIOD = 4e-9
+STEP = 10e-12
+RISE = 40e-12
+VDD = 1.2
+VCLK = 0.95
+FIRST_EDGE = 1e-9
+
+
+def settling_error(time):
+    return 2.0 + 98.0 * np.exp(-time / 50e-9)
+
+
+def settling_vtune(time):
+    return 0.6 + 0.01 * np.exp(-time / 60e-9)
+
+
+def clock(time, edges, high):
+    corners = []
+    for edge in edges:
+        corners += [(edge - RISE / 2, 0.0), (edge + RISE / 2, high),
+                    (edge + PERIOD / 4 - RISE / 2, high), (edge + PERIOD / 4 + RISE / 2, 0.0)]
+    at, level = np.array(corners).T
+    return np.interp(time, at, level, left=0.0, right=0.0)
+
+
+def record(error_ps=settling_error, vtune=settling_vtune, stop=500e-9, counts=None,
+           ivdd=lambda time: np.full_like(time, 25e-3), skip_fb=(), extra_fb=()):
+    """A loop record as read_wrdata returns it.
+
+    error_ps and vtune are functions of time; counts maps a reference cycle index to its VCO count.
+    """
+    time = np.arange(0.0, stop, STEP)
+    ref_edges = FIRST_EDGE + PERIOD * np.arange(int((stop - FIRST_EDGE) / PERIOD) + 1)
+    ref_edges = ref_edges[ref_edges + PERIOD / 2 + RISE < stop]
+    fb_edges = ref_edges + 1e-12 * error_ps(ref_edges)
+    fb_edges = np.sort(np.concatenate((np.delete(fb_edges, list(skip_fb)), extra_fb)))
+
+    per_cycle = np.full(ref_edges.size, lock.DIVIDE)
+    for index, count in (counts or {}).items():
+        per_cycle[index] = count
+    phase = 0.37 + np.concatenate(([0.0], np.cumsum(per_cycle[:-1])))
+    slope = lock.DIVIDE / PERIOD
+    vco_phase = np.interp(time, ref_edges, phase)
+    vco_phase += np.where(time < ref_edges[0], (time - ref_edges[0]) * slope, 0.0)
+    vco_phase += np.where(time > ref_edges[-1], (time - ref_edges[-1]) * slope, 0.0)
+
+    return {
+        "ref_edges": ref_edges,
+        "time": time,
+        "ref": clock(time, ref_edges, VDD),
+        "fb": clock(time, fb_edges, VCLK),
+        "vco": 0.4 * np.sin(2 * np.pi * vco_phase),
+        "vtune": vtune(time),
+        "vclk": np.full_like(time, VCLK),
+        "ivdd": ivdd(time),
+        "vdd": np.full_like(time, VDD),
+    }
+
+
+# SETTLED LOOP
+
+def test_settled_loop_passes():
+    result = lock.judge(record(), kvco_sign=-1)
+    assert result.locked
+    assert result.initial_direction_ok
+    assert result.static_phase_error_ps == pytest.approx(2.0, abs=0.05)
+    assert result.phase_error_span_ps < 0.1
+    assert result.counts_min == result.counts_max == 24
+    assert result.vtune_span_mv < 0.1
+    assert result.ref_cycles == 124
+
+
+def test_figures_names_and_order():
+    names = [name for name, _ in lock.judge(record(), kvco_sign=-1).figures()]
+    assert names == ["locked", "static_phase_error_ps", "phase_error_span_ps", "vtune_span_mv",
+                     "counts_min", "counts_max", "initial_direction_ok", "power_mw", "ref_cycles"]
+
+
+# FAILING LOOPS
+
+def test_drift_fails():
+    result = lock.judge(record(error_ps=lambda time: 100.0 * time / 500e-9), kvco_sign=-1)
+    assert not result.locked
+    assert result.phase_error_span_ps == pytest.approx(100.0 * 19 * PERIOD / 500e-9, abs=0.1)
+
+
+@pytest.mark.parametrize("start_ps", [100.0, 30.0])
+def test_dead_pump_fails(start_ps):
+    # The 30 ps start keeps the mean inside the limit, so only the start direction can catch it
+    waves = record(error_ps=lambda time: start_ps + 10.0 * time / 400e-9,
+                   vtune=lambda time: np.full_like(time, 0.61))
+    result = lock.judge(waves, kvco_sign=-1)
+    assert not result.locked
+    assert not result.initial_direction_ok
+    assert result.counts_min == result.counts_max == 24
+    assert result.vtune_span_mv == pytest.approx(0.0, abs=1e-6)
+
+
+def reversed_vtune(time):
+    return settling_vtune(time) + 0.015 * (time / 20e-9) * np.exp(1 - time / 20e-9)
+
+
+def test_reversed_pump_fails():
+    result = lock.judge(record(vtune=reversed_vtune), kvco_sign=-1)
+    assert not result.initial_direction_ok
+    assert not result.locked
+
+
+def test_direction_follows_kvco_sign():
+    assert not lock.judge(record(), kvco_sign=1).initial_direction_ok
+    assert lock.judge(record(vtune=reversed_vtune), kvco_sign=1).initial_direction_ok
+
+
+def test_direction_follows_error_sign():
+    early = record(error_ps=lambda time: -settling_error(time))
+    assert not lock.judge(early, kvco_sign=-1).initial_direction_ok
+    assert lock.judge(early, kvco_sign=1).initial_direction_ok
+
+
+@pytest.mark.parametrize("count, low, high", [(25, 24, 25), (23, 23, 24)])
+def test_wrong_vco_count_fails(count, low, high):
+    result = lock.judge(record(counts={110: count}), kvco_sign=-1)
+    assert (result.counts_min, result.counts_max) == (low, high)
+    assert not result.locked
+
+
+def test_count_outside_window_is_ignored():
+    result = lock.judge(record(counts={50: 25}), kvco_sign=-1)
+    assert result.locked
+
+
+# VTUNE SAMPLING
+
+def rippled(offset):
+    """A 2.5 mV, 1 ns bump in every other reference cycle, centred offset after a ref edge."""
+    def vtune(time):
+        cycle = np.floor((time - FIRST_EDGE - offset) / PERIOD + 0.5)
+        centre = FIRST_EDGE + offset + cycle * PERIOD
+        bump = (np.abs(time - centre) < 0.5e-9) & (cycle % 2 == 0)
+        return settling_vtune(time) + 2.5e-3 * bump
+    return vtune
+
+
+def test_ripple_at_sampling_phase_fails():
+    offset = -lock.SAMPLE_LEAD * PERIOD - PERIOD / lock.DIVIDE / 2
+    result = lock.judge(record(vtune=rippled(offset)), kvco_sign=-1)
+    assert result.vtune_span_mv == pytest.approx(2.5, abs=0.05)
+    assert not result.locked
+
+
+def test_ripple_between_samples_passes():
+    result = lock.judge(record(vtune=rippled(1e-9)), kvco_sign=-1)
+    assert result.vtune_span_mv < 0.1
+    assert result.locked
+
+
+# PAIRING
+
+def test_pairing_keeps_sign():
+    errors, taken = lock.pair_edges([0.0, 4e-9, 8e-9, 12e-9], [0.1e-9, 3.95e-9, 10.1e-9, 10.5e-9, 13.4e-9],
+                                    PERIOD)
+    assert errors[:2] * 1e12 == pytest.approx([100.0, -50.0])
+    assert np.isnan(errors[2])
+    assert errors[3] * 1e12 == pytest.approx(1400.0)
+    assert list(taken) == [0, 1, -1, 4]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_static_error_sign(sign):
+    result = lock.judge(record(error_ps=lambda time: np.full_like(time, 20.0 * sign),
+                               vtune=lambda time: 0.6 + 0.01 * sign * (time < 5e-9)),
+                        kvco_sign=-1)
+    assert np.mean(result.phase_errors_ps) == pytest.approx(20.0 * sign, abs=0.05)
+    assert result.static_phase_error_ps == pytest.approx(20.0, abs=0.05)
+
+
+def test_missing_fb_edge_fails():
+    result = lock.judge(record(skip_fb=[115]), kvco_sign=-1)
+    assert not result.paired
+    assert not result.locked
+
+
+def test_extra_fb_edge_fails():
+    result = lock.judge(record(extra_fb=[FIRST_EDGE + 115.5 * PERIOD]), kvco_sign=-1)
+    assert not result.paired
+    assert not result.locked
+
+
+# POWER
+
+def test_power_over_window():
+    waves = record()
+    start = waves["ref_edges"][-lock.WINDOW - 1]
+    waves["ivdd"] = np.where(waves["time"] >= start, 25e-3, 50e-3)
+    assert lock.judge(waves, kvco_sign=-1).power_mw == pytest.approx(1.2 * 25.0, rel=2e-3)
+
+
+# BAD RECORDS
+
+def test_missing_column_raises():
+    waves = record()
+    del waves["vtune"]
+    with pytest.raises(WaveError):
+        lock.judge(waves, kvco_sign=-1)
+
+
+def test_short_run_raises():
+    with pytest.raises(lock.LockError):
+        lock.judge(record(stop=100e-9), kvco_sign=-1)
+
+
+def test_bad_sign_raises():
+    with pytest.raises(lock.LockError):
+        lock.judge(record(), kvco_sign=0)

@@ -1,0 +1,23 @@
+# Loop run time
+
+## What failed
+
+The plan budgeted 20 to 25 minutes a corner for 0.5 us of the whole transistor loop, from 10 us a
+Newton iteration per transistor and a loop of about 300 transistors. The first build of the macro had
+about 640 transistor equivalents and ran at 11.2 s of CPU per simulated ns, about 95 minutes a corner.
+
+## Cause
+
+- The blocks came out about twice the plan's size: the charge pump had 83 transistors, the monitor 60
+  with 20 resistors, div6_tspc 62, the bias cell 43, and the tank core 88 with 52 resistors.
+- Every rppd costs about 5.4 us a Newton iteration (its OSDI model), more than half a transistor.
+- The loop takes about 3.9 Newton iterations a time step at the fixed 3.333 ps step.
+- The monitor's devices cost their share although the monitor is off during the lock run.
+
+## Fix
+
+The pump was brought to 40 transistors, div6_tspc to 36, and the monitor to 36 with 8 resistors, with
+each block's benches rerun. The tank core keeps its switched MIM bank with its 40 bias resistors (note:
+QVCO band bank bias count). The macro is now about 515 transistor equivalents. The measured times are
+in the CPU table of the design document. A whole run is still well over the plan's 30-minute aim for
+one corner, so the corners will need the two-run substitute that the specification allows.
