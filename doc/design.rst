@@ -4,7 +4,8 @@ Kisqua design
 Kisqua is an integer-N charge-pump PLL that makes four 6.0 GHz phases from a 250 MHz reference with
 N = 24. The oscillator is a ring of two LC tanks coupled through transformers, so the passives set the
 frequency and the phases sit 90 degrees apart. The first build has every analog block as a transistor
-schematic on IHP SG13G2 and closes the loop in ngspice at the typical corner. The logic, the loop model
+schematic on IHP SG13G2 and runs the whole loop in ngspice; at the typical corner the loop pulls in
+but does not yet meet the lock rule (note: loop offset at typical). The logic, the loop model
 and the drawn tank core come later.
 
 Loop
@@ -146,6 +147,7 @@ cores (schematic, ``signoff sim``, one thread a run):
      - typ, slow, fast
      - 7, 6, 7
 
-``signoff run`` runs ``loop``, ``tune`` and ``cm`` at the three corners, nine runs on eight cores, so
-its critical path is one loop run. That is over the plan's 30-minute aim and its 60-minute critical
+In CI's ``signoff run`` on a clean clone (commit a625d17), nine runs shared the eight cores: ``loop``
+took 71.5, 80.0 and 77.8 minutes at typ, slow and fast, ``tune`` 18.9, 17.1 and 20.5, and ``cm`` 8.2,
+6.8 and 8.1. The whole of ``.ci/run`` took 81 minutes, so its critical path is one loop run. That is over the plan's 30-minute aim and its 60-minute critical
 path; the corners need the specification's two-run substitute, which stands on the pending list.

@@ -1,0 +1,31 @@
+# Loop at typical: a 200 ps phase offset and no lock
+
+## What failed
+
+The loop bench at typical (CI's `signoff run` on commit a625d17, schematic) pulled in from its 100 ps
+start, overshot and settled with fb about 200 ps ahead of ref. The offset was still moving by about
+1 ps a cycle at the end, so the run ended with locked = 0: static phase error 206 ps (bound 50 ps),
+phase-error span 24 ps over the last 20 cycles (bound 10 ps), vtune span 0.14 mV, counts 23 to 24 and
+power 39.46 mW.
+
+Two more things were seen in the same record:
+
+- vtune settled at 0.70 V, although the pre-runs had put lock at 0.544 V. The pre-runs read the
+  frequency in the first 4 ns after the ring starts, before its bias has settled, so they read high
+  by about 25 MHz.
+- vtune carries about 60 mV pp at 1.5 GHz, the second divider's output frequency.
+
+## Cause
+
+Not found yet. A steady 200 ps offset means that something other than the pump's matched currents
+removes about 40 fC from vtune each cycle (10 uA mean), or that up and down differ by about a quarter
+during the 780 ps in which both are on. The 40-transistor pump drives its switches straight from the
+detector's outputs on vclk, and vclk carries the divider's 1.5 GHz current, which fits the tone on
+vtune. The slow drift of the offset fits the pump's slow internal loops (dummy follower, matching
+amplifier) still settling.
+
+## Next
+
+Run the pump in lock at vtune 0.7 V with the detector and a running divider on the same vclk, with
+the 40-transistor pump and the 83-transistor pump it replaced, and read the net charge per cycle and
+the tone on out. Read the pre-runs' frequency after the ring has settled.
