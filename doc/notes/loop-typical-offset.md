@@ -24,8 +24,13 @@ detector's outputs on vclk, and vclk carries the divider's 1.5 GHz current, whic
 vtune. The slow drift of the offset fits the pump's slow internal loops (dummy follower, matching
 amplifier) still settling.
 
+The pump alone does not show it. pump_char at typ_1p20V_27C (detector, pump and filter on a source
+for vclk, schematic) gives an offset at zero net charge of -7.4 ps at 0.6 V and +3.3 ps at 0.3 V with
+the 40-transistor pump, and -8.9 ps and +2.5 ps with the 83-transistor pump it replaced, with leakage
+under 15 nA for both. What the macro adds is the shared vclk with the running divider, the real fb
+edge from div6_tspc and the tone on vtune.
+
 ## Next
 
-Run the pump in lock at vtune 0.7 V with the detector and a running divider on the same vclk, with
-the 40-transistor pump and the 83-transistor pump it replaced, and read the net charge per cycle and
-the tone on out. Read the pre-runs' frequency after the ring has settled.
+Run the detector and pump at vtune 0.7 V with a running divider on the same vclk from vreg, and read
+the net charge per cycle, the detector's internal ref-to-fb skew and the tone on out. Read the pre-runs' frequency after the ring has settled.
