@@ -149,5 +149,6 @@ cores (schematic, ``signoff sim``, one thread a run):
 
 In CI's ``signoff run`` on a clean clone (commit a625d17), nine runs shared the eight cores: ``loop``
 took 71.5, 80.0 and 77.8 minutes at typ, slow and fast, ``tune`` 18.9, 17.1 and 20.5, and ``cm`` 8.2,
-6.8 and 8.1. The whole of ``.ci/run`` took 81 minutes, so its critical path is one loop run. That is over the plan's 30-minute aim and its 60-minute critical
-path; the corners need the specification's two-run substitute, which stands on the pending list.
+6.8 and 8.1. The whole of ``.ci/run`` took 81 minutes, so its critical path is one loop run. That is
+over the plan's 30-minute aim and its 60-minute critical path; the corners need the specification's
+two-run substitute, which stands on the pending list.

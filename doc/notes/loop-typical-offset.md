@@ -17,12 +17,8 @@ Two more things were seen in the same record:
 
 ## Cause
 
-Not found yet. A steady 200 ps offset means that something other than the pump's matched currents
-removes about 40 fC from vtune each cycle (10 uA mean), or that up and down differ by about a quarter
-during the 780 ps in which both are on. The 40-transistor pump drives its switches straight from the
-detector's outputs on vclk, and vclk carries the divider's 1.5 GHz current, which fits the tone on
-vtune. The slow drift of the offset fits the pump's slow internal loops (dummy follower, matching
-amplifier) still settling.
+Not found yet. A steady 200 ps offset means that something removes about 40 fC from vtune each cycle
+(10 uA mean), or that up and down differ by about a quarter during the 780 ps in which both are on.
 
 The pump alone does not show it. pump_char at typ_1p20V_27C (detector, pump and filter on a source
 for vclk, schematic) gives an offset at zero net charge of -7.4 ps at 0.6 V and +3.3 ps at 0.3 V with
@@ -33,4 +29,5 @@ edge from div6_tspc and the tone on vtune.
 ## Next
 
 Run the detector and pump at vtune 0.7 V with a running divider on the same vclk from vreg, and read
-the net charge per cycle, the detector's internal ref-to-fb skew and the tone on out. Read the pre-runs' frequency after the ring has settled.
+the net charge per cycle, the detector's internal ref-to-fb skew and the tone on out. Read the
+pre-runs' frequency after the ring has settled.
