@@ -5,6 +5,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/kisqua.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER := typ_1p20V_27C
 LOOP_RUN := build/signoff/kisqua.sim.loop/spec/loop/$(CORNER)
 
@@ -43,8 +44,9 @@ test: setup netlists pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, and the target fails if any of them did
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -52,7 +52,8 @@ let tt = time[1,n-1]
 let fbup = ((v(fb)[1,n-1] gt mid) - (v(fb)[0,n-2] gt mid)) gt 0.5
 let inup = ((v(inp)[1,n-1] gt v(inn)[1,n-1]) - (v(inp)[0,n-2] gt v(inn)[0,n-2])) gt 0.5
 meas tran trstx when v(rst_n)=$&half rise=1 > /dev/null
-let fb_edges_in_reset = mean(fbup * (tt gt trstx - 1.5n) * (tt lt trstx)) * length(tt)
+* counted from time zero, so an edge while the counter settles from the operating point counts
+let fb_edges_in_reset = mean(fbup * (tt lt trstx)) * length(tt)
 let fb_edges_after_reset = mean(fbup * (tt gt trstx)) * length(tt)
 echo "fb_edges_in_reset = $&fb_edges_in_reset"
 echo "fb_edges_after_reset = $&fb_edges_after_reset"
@@ -62,8 +63,7 @@ meas tran r2 find v(xd6.q2b) at=$&tpre > /dev/null
 meas tran r3 find v(fb) at=$&tpre > /dev/null
 let reset_state = 100 * (r1 gt mid) + 10 * (r2 lt mid) + (r3 gt mid)
 echo "reset_state = $&reset_state"
-let tlow = trstx - 1.5n
-meas tran fbmax max v(fb) from=$&tlow to=$&trstx > /dev/null
+meas tran fbmax max v(fb) from=0 to=$&trstx > /dev/null
 let fb_max_in_reset_v = fbmax
 echo "fb_max_in_reset_v = $&fb_max_in_reset_v"
 if fb_edges_after_reset > 2.5

@@ -101,7 +101,7 @@ ik1q xdut.n1q xdut.p1q pwl(0 {kick} 1p 0)
 * than when running, and vreg's slow amplifier would take microseconds to follow the step. A sink of
 * the running load's size holds vreg at its running point and is released in the first picosecond.
 ipre xdut.vclk 0 pwl(0 {iload} 1p 0)
-.ic v(xdut.vtune)={vt0}
+.ic v(xdut.vtune)={vt0} v(xdut.xlf.zero)={vt0}
 
 * The detector's flip-flops have three stable states with ref and fb still, and the operating point
 * may pick one with a pump output on. Both start cleared, as after a reset edge.
@@ -115,36 +115,84 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* FREQUENCY AT TWO TUNING VOLTAGES
-* Reference still and divider in reset, so the pump stays idle and vtune holds.
-alterparam vt0 = 0.5
-reset
-tran 3.333p 5n 0 3.333p
-let vco = v(xdut.p1i) - v(xdut.n1i)
-let span = 1
-meas tran span trig vco val=0 rise=6 targ vco val=0 rise=26
-let f_run = 20 / span
-set f_low = "$&f_run"
-alterparam vt0 = 0.7
-reset
-tran 3.333p 5n 0 3.333p
-let vco = v(xdut.p1i) - v(xdut.n1i)
-let span = 1
-meas tran span trig vco val=0 rise=6 targ vco val=0 rise=26
-let f_run = 20 / span
-set f_high = "$&f_run"
+* LOCK VOLTAGE
+* Reference still and divider in reset, so fb stays low, the pump is idle and vtune holds. Each
+* run reads the frequency over 30 cycles once the ring has settled, and vtune at its end. Two runs
+* give the gain, and up to two more refine the lock voltage until it moves less than 1 mV.
+* Vectors made before a tran stay with its plot, so what the runs share is kept in variables.
+set v_lock = 0
+set lock_step = 1
+set drift_worst = 0
+foreach run 0 1 2 3
+  if $run = 0
+    set v_now = 0.5
+  end
+  if $run = 1
+    set v_now = 0.7
+  end
+  if $run > 1
+    let step_now = abs($lock_step)
+    if step_now < 1m
+      continue
+    end
+    set v_now = $v_lock
+  end
+  alterparam vt0 = $v_now
+  reset
+  tran 3.333p 8n 0 3.333p
+  let vco = v(xdut.p1i) - v(xdut.n1i)
+  let span = 0
+  let vt_end = 0
+  meas tran span trig vco val=0 rise=12 targ vco val=0 rise=42
+  meas tran vt_end avg v(xdut.vtune) from=7.83n to=8n
+  if span <= 0 or vt_end <= 0
+    echo "loop: no frequency or vtune reading in a lock-voltage run"
+    quit 1
+  end
+  let f_now = 30 / span
+  if f_now < 1e9
+    echo "loop: the oscillator does not run"
+    quit 1
+  end
+  let drift = abs(vt_end - $v_now)
+  if drift > $drift_worst
+    set drift_worst = "$&drift"
+  end
+  if $run = 0
+    set f_low = "$&f_now"
+  end
+  if $run = 1
+    let kv = (f_now - $f_low) / 0.2
+    let vl = 0.5 + (24 * 250e6 - $f_low) / kv
+    set kvco_hz = "$&kv"
+    set v_lock = "$&vl"
+  end
+  if $run > 1
+    let vl = $v_now + (24 * 250e6 - f_now) / $kvco_hz
+    let st = vl - $v_now
+    set v_lock = "$&vl"
+    set lock_step = "$&st"
+  end
+end
 let supply_now = v(vdd)[0]
 set supply = "$&supply_now"
-if $f_low < 1e9 or $f_high < 1e9
-  echo "loop: the oscillator does not run"
-  quit 1
-end
-let kvco_hz = ($f_high - $f_low) / 0.2
-let kvco_sign = kvco_hz / abs(kvco_hz)
-let v_lock = 0.5 + (24 * 250e6 - $f_low) / kvco_hz
+let kvco_sign = $kvco_hz / abs($kvco_hz)
+let v_lock = $v_lock
 let v_start = v_lock - 0.01 * kvco_sign
+let drift_mv = $drift_worst * 1e3
+let lock_step_mv = $lock_step * 1e3
 echo "kvco_sign = $&kvco_sign"
 echo "vtune_lock_v = $&v_lock"
+echo "prerun_vtune_drift_mv = $&drift_mv"
+echo "lock_voltage_step_mv = $&lock_step_mv"
+if drift_mv > 1
+  echo "loop: vtune moved in a lock-voltage run, so the pump was not idle"
+  quit 1
+end
+if abs(lock_step_mv) > 3
+  echo "loop: the lock voltage did not settle to 3 mV"
+  quit 1
+end
 if v_lock < 0.3 or v_lock > $supply - 0.3
   echo "loop: the preset band puts lock outside the tuning window"
   quit 1
@@ -152,8 +200,6 @@ end
 
 * FIRST FEEDBACK EDGE AND THE REFERENCE DRIVER'S DELAY
 * The divider is released at 2 ns, and one reference edge comes at 20 ns, after the first fb edges.
-* The counter can pass an fb edge while it settles into its reset state, so only edges after the
-* release count.
 set t_release = 2e-9
 alterparam vt0 = $&v_start
 alterparam trel = $t_release

@@ -232,7 +232,7 @@ C {lab_pin.sym} 3920 830 0 1 {name=l137 lab=foot}
 C {lab_pin.sym} 3920 800 0 1 {name=l138 lab=vss}
 T {wide, so n2 falls before fb dips far} 3960 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 1000 0 0 {name=M3CP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3920 970 0 1 {name=l139 lab=vclk}
+C {lab_pin.sym} 3920 970 0 1 {name=l139 lab=f3_xp}
 C {lab_pin.sym} 3880 1000 0 0 {name=l140 lab=f3_n2}
 C {lab_pin.sym} 3920 1030 0 1 {name=l141 lab=fb}
 C {lab_pin.sym} 3920 1000 0 1 {name=l142 lab=vclk}
@@ -257,6 +257,32 @@ C {lab_pin.sym} 5180 0 0 0 {name=l152 lab=clk}
 C {lab_pin.sym} 5220 30 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 5220 0 0 1 {name=l154 lab=vss}
 T {two stages discharge at once in the Johnson cycle} 5260 -60 0 0 0.2 0.2 {}
+T {RESET HOLD} 5160 300 0 0 0.3 0.3 {}
+T {While rst_n is low fb is pinned low and its pull-up is open, so the detector sees no edge from the counter's settling. The counter's own state is still set by M1R.} 5160 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 600 0 0 {name=MRIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 570 0 1 {name=l162 lab=vclk}
+C {lab_pin.sym} 5180 600 0 0 {name=l163 lab=rst_n}
+C {lab_pin.sym} 5220 630 0 1 {name=l164 lab=rst}
+C {lab_pin.sym} 5220 600 0 1 {name=l165 lab=vclk}
+T {static inverter, drives two gates only} 5260 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 800 0 0 {name=MRIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 770 0 1 {name=l166 lab=rst}
+C {lab_pin.sym} 5180 800 0 0 {name=l167 lab=rst_n}
+C {lab_pin.sym} 5220 830 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 5220 800 0 1 {name=l169 lab=vss}
+T {rst_n swings to vdd, so this side is driven hard} 5260 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 1000 0 0 {name=M3RP l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 5220 970 0 1 {name=l170 lab=vclk}
+C {lab_pin.sym} 5180 1000 0 0 {name=l171 lab=rst}
+C {lab_pin.sym} 5220 1030 0 1 {name=l172 lab=f3_xp}
+C {lab_pin.sym} 5220 1000 0 1 {name=l173 lab=vclk}
+T {in series with M3CP, four times its width so that fb rises nearly as fast as without it} 5260 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 1200 0 0 {name=M3RN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 1170 0 1 {name=l174 lab=fb}
+C {lab_pin.sym} 5180 1200 0 0 {name=l175 lab=rst}
+C {lab_pin.sym} 5220 1230 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 5220 1200 0 1 {name=l177 lab=vss}
+T {holds fb low in reset, small to keep fb's load} 5260 1140 0 0 0.2 0.2 {}
 T {WIRE LOAD} 6460 -200 0 0 0.3 0.3 {}
 C {parax_cap.sym} 6500 0 0 0 {name=Cwin gnd=vss value=4f m=1}
 C {lab_pin.sym} 6500 -10 0 0 {name=l155 lab=inp}
@@ -279,3 +305,6 @@ T {15 um} 6560 980 0 0 0.2 0.2 {}
 C {parax_cap.sym} 6500 1200 0 0 {name=Cwfb gnd=vss value=4f m=1}
 C {lab_pin.sym} 6500 1190 0 0 {name=l161 lab=fb}
 T {25 um, to flop 1 and the cell edge} 6560 1180 0 0 0.2 0.2 {}
+C {parax_cap.sym} 6500 1400 0 0 {name=Cwrst gnd=vss value=3f m=1}
+C {lab_pin.sym} 6500 1390 0 0 {name=l178 lab=rst}
+T {20 um, from the inverter to the output stage} 6560 1380 0 0 0.2 0.2 {}

@@ -69,8 +69,11 @@ correction sits in the input stage because the outputs are steady while clk is l
 rising clock edge, so it cannot drive an evaluate stage (see the note on the ring correction).
 
 rst_n drives one NMOS in series with the evaluate path of flop 1. While rst_n is low, q1 stays low and the
-ring parks in q1 q2b fb = 010 within three clocks, with fb low. After rst_n rises, the third rising clock
-edge gives the first fb rising edge. rst_n comes from vdd, which only drives an NMOS gate harder.
+ring parks in q1 q2b fb = 010 within three clocks. fb itself is pinned low from the first instant of the
+reset: a static inverter makes rst, which opens a PMOS in series with fb's pull-up and turns on a small
+NMOS from fb to vss, so the detector never sees an edge while the counter settles (see the note on the
+fb edge in reset). After rst_n rises, the third rising clock edge gives the first fb rising edge. rst_n
+comes from vdd, which only drives an NMOS gate harder.
 
 The input path is unchanged on the inn side. inn is AC-coupled through 96 fF cap_cmim into a self-biased
 inverter (4/8 um, 21 kohm rppd from output to input), then two inverters (3/6 and 6/12 um) make clk, which
@@ -100,11 +103,12 @@ stages that the inp side had before and saves four transistors.
 | shared foot MFOOT | 3 | two evaluate stages at once |
 | output stages of q1, q2b | P 1.5, N 1 | |
 | output stage of fb | P 4, N 2 | drives fb; the narrow pull-down limits the dip |
+| reset hold (MRIP, MRIN, M3RP, M3RN) | P 1, N 0.5, P 16, N 1 | rst inverter, pull-up cut four times M3CP's width, fb pull-down |
 
-The cell has 36 transistors, 2 rppd and 3 cap_cmim (the previous cell had 62 transistors and 2 rppd).
-Wire loads are 4 fF on inp, inn and fb, 5 fF on clk, 3 fF on the shared foot and 2 fF on q1 and q2b.
+The cell has 40 transistors, 2 rppd and 3 cap_cmim (the first cell had 62 transistors and 2 rppd).
+Wire loads are 4 fF on inp, inn and fb, 5 fF on clk, 3 fF on the shared foot and rst, and 2 fF on q1 and q2b.
 
-The figures below are at vclk = 1.00 V.
+The figures below are at vclk = 1.00 V. The div_chain rows are from the cell before the reset hold was added.
 
 | div6_tspc figure | typical | slow | fast | bench |
 |---|---|---|---|---|
@@ -115,12 +119,12 @@ The figures below are at vclk = 1.00 V.
 | fb duty cycle (%) | 49.2 | 49.4 | 49.5 | div_chain |
 | power from vclk (mW) | 0.27 | 0.24 | 0.28 | div_chain |
 | vclk current with the input clock stopped (uA) | 93 | 81 | 117 | one-off operating point |
-| fb edges while rst_n is low, fb level (V) | 0, 0.005 | 0, 0.006 | 0, 0.005 | div_tspc |
+| fb edges from time zero while rst_n is low, highest fb level (V) | 0, 0.026 | 0, 0.029 | 0, 0.024 | div_tspc |
 | first fb edge over six release phases, input cycles | 2 to 3 | 2 to 3 | 2 to 3 | div_tspc |
 | input cycles per two fb periods | 12 | 12 | 12 | div_tspc |
-| delay, input edge to fb edge, driven by a div2_cml (ps) | 427 | 512 | 339 | div_tspc |
-| delay sensitivity to vclk (ps/V) | -1175 | -1219 | -1024 | div_tspc |
-| fb rise time, 20 to 80 % (ps) | 87 | 113 | 66 | div_tspc |
+| delay, input edge to fb edge, driven by a div2_cml (ps) | 445 | 534 | 353 | div_tspc |
+| delay sensitivity to vclk (ps/V) | -1216 | -1268 | -1054 | div_tspc |
+| fb rise time, 20 to 80 % (ps) | 111 | 143 | 83 | div_tspc |
 | input range, of 1.2 to 1.9 GHz tried (GHz) | 1.2 to 1.9 | 1.2 to 1.8 | 1.2 to 1.9 | div_tspc |
 | cycles back to the Johnson cycle, worst start state | 2 | 2 | 2 | div_correct |
 | inp / inn input capacitance, running at 1.5 GHz (fF) | 21.1 / 21.0 | 21.1 / 20.0 | 21.4 / 24.2 | one-off transient |
