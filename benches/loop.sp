@@ -16,6 +16,7 @@ Kisqua closed loop on transistors, started near lock
 .param tedge = 30p
 .param kick = 9m
 .param iload = 250u
+.param r_keep = 1e15
 
 * SUPPLIES
 * The bench's drivers have their own supply, so vvdd carries the macro's current alone.
@@ -79,6 +80,12 @@ rd0 lows dac0 1k
 vrst rsts 0 pulse(0 {vdd} {trel} {tedge} {tedge} 1 2)
 rrst rsts div_rst_n 1k
 
+* LOCK-VOLTAGE HOLD
+* In the lock-voltage runs a stiff source holds vtune, so vtune's own settling after the ring starts
+* stays out of the frequency reading. It is open (1e15 ohm) in every other run.
+vkeep keeps 0 {vt0}
+rkeep keeps xdut.vtune {r_keep}
+
 * MACRO AND LOADS
 xdut ref i_p i_n q_p q_n fb band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
 + cal_hold div_rst_n en mon_en chop dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp_out vdd 0 kisqua
@@ -116,9 +123,9 @@ set wr_singlescale
 set wr_vecnames
 
 * LOCK VOLTAGE
-* Reference still and divider in reset, so fb stays low, the pump is idle and vtune holds. Each
-* run reads the frequency over 30 cycles once the ring has settled, and vtune at its end. Two runs
-* give the gain, and up to two more refine the lock voltage until it moves less than 1 mV.
+* Reference still, divider in reset and vtune held, so the pump is idle. Each run reads the frequency
+* over 54 cycles once the ring has settled. Two runs give the gain, and up to two more refine the lock
+* voltage until it moves less than 1 mV.
 * Vectors made before a tran stay with its plot, so what the runs share is kept in variables.
 set v_lock = 0
 set lock_step = 1
@@ -138,18 +145,19 @@ foreach run 0 1 2 3
     set v_now = $v_lock
   end
   alterparam vt0 = $v_now
+  alterparam r_keep = 10
   reset
-  tran 3.333p 8n 0 3.333p
+  tran 3.333p 20n 0 3.333p
   let vco = v(xdut.p1i) - v(xdut.n1i)
   let span = 0
   let vt_end = 0
-  meas tran span trig vco val=0 rise=12 targ vco val=0 rise=42
-  meas tran vt_end avg v(xdut.vtune) from=7.83n to=8n
+  meas tran span trig vco val=0 rise=60 targ vco val=0 rise=114
+  meas tran vt_end avg v(xdut.vtune) from=19.83n to=20n
   if span <= 0 or vt_end <= 0
     echo "loop: no frequency or vtune reading in a lock-voltage run"
     quit 1
   end
-  let f_now = 30 / span
+  let f_now = 54 / span
   if f_now < 1e9
     echo "loop: the oscillator does not run"
     quit 1
@@ -202,6 +210,7 @@ end
 * The divider is released at 2 ns, and one reference edge comes at 20 ns, after the first fb edges.
 set t_release = 2e-9
 alterparam vt0 = $&v_start
+alterparam r_keep = 1e15
 alterparam trel = $t_release
 alterparam tref = 20n
 reset
