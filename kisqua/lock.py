@@ -14,8 +14,9 @@ MIN_CYCLES = 30
 SPAN_MAX_PS = 10.0
 MEAN_MAX_PS = 50.0
 VTUNE_SPAN_MAX_MV = 2.0
-START_MOVE_MV = 1.0        # least correcting move of vtune over the first cycles
+START_MOVE_MV = 10.0       # least correcting move of vtune over the first cycles
 SAMPLE_LEAD = 0.25         # vtune sample, in reference periods ahead of each ref rising edge
+RING_STARTED = 0.9         # share of the final VCO amplitude at which the ring counts as started
 
 
 class LockError(WaveError):
@@ -103,6 +104,21 @@ def sample_vtune(time, vtune, edges, period):
     return (np.interp(stop, time, integral) - np.interp(start, time, integral)) / (stop - start)
 
 
+def ring_start(time, vco, vco_edges, window):
+    """End of the first VCO cycle whose amplitude reaches RING_STARTED of the median amplitude
+    over the window (a pair of times). None when no cycle does.
+    """
+    if vco_edges.size < 2:
+        return None
+    bounds = np.searchsorted(time, vco_edges)
+    amplitude = (np.maximum.reduceat(vco, bounds) - np.minimum.reduceat(vco, bounds))[:-1] / 2
+    late = (vco_edges[:-1] >= window[0]) & (vco_edges[1:] <= window[1])
+    if not late.any():
+        return None
+    started = np.flatnonzero(amplitude >= RING_STARTED * np.median(amplitude[late]))
+    return vco_edges[started[0] + 1]
+
+
 def judge(waves, kvco_sign):
     """Apply the lock rule to a loop record (a dict of columns as read by read_wrdata)."""
     if kvco_sign not in (-1, 1):
@@ -134,13 +150,19 @@ def judge(waves, kvco_sign):
     samples = sample_vtune(time, vtune, window[1:], period)
 
     # START DIRECTION
-    start_errors, _ = pair_edges(ref_edges[:START], fb_edges, period)
-    start_errors = start_errors[np.isfinite(start_errors) & (start_errors != 0)]
+    # The first sample is taken as the others are, and only once the ring runs, because the
+    # varactors' rectification moves vtune's mean by about 2 mV while the amplitude builds.
     direction_ok = False
-    if start_errors.size:
-        wanted = np.sign(start_errors[0]) * kvco_sign
-        moved = sample_vtune(time, vtune, ref_edges[START:START + 1], period)[0] - vtune[0]
-        direction_ok = bool(wanted * moved >= START_MOVE_MV * 1e-3)
+    started = ring_start(time, vco, vco_edges, (window[0], window[-1]))
+    if started is not None:
+        first = np.searchsorted(ref_edges, started + SAMPLE_LEAD * period + period / DIVIDE)
+        if first + START < ref_edges.size - WINDOW:
+            start_errors, _ = pair_edges(ref_edges[first:first + START], fb_edges, period)
+            start_errors = start_errors[np.isfinite(start_errors) & (start_errors != 0)]
+            if start_errors.size:
+                wanted = np.sign(start_errors[0]) * kvco_sign
+                ends = sample_vtune(time, vtune, ref_edges[[first, first + START]], period)
+                direction_ok = bool(wanted * (ends[1] - ends[0]) >= START_MOVE_MV * 1e-3)
 
     # POWER
     product = vdd * ivdd

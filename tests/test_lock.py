@@ -16,8 +16,18 @@ def settling_error(time):
     return 2.0 + 98.0 * np.exp(-time / 50e-9)
 
 
+def pumped(time):
+    """The live pump's correcting move of vtune, from the first ref edge on."""
+    since = np.clip(time - FIRST_EDGE, 0.0, None)
+    return 0.07 * (1 - np.exp(-since / 12e-9)) * np.exp(-since / 50e-9)
+
+
 def settling_vtune(time):
-    return 0.6 + 0.01 * np.exp(-time / 60e-9)
+    return 0.6 + 0.01 * np.exp(-time / 60e-9) - pumped(time)
+
+
+def starting_ring(time):
+    return 1 - 0.9 * np.exp(-time / 1.5e-9)
 
 
 def clock(time, edges, high):
@@ -30,10 +40,12 @@ def clock(time, edges, high):
 
 
 def record(error_ps=settling_error, vtune=settling_vtune, stop=500e-9, counts=None,
-           ivdd=lambda time: np.full_like(time, 25e-3), skip_fb=(), extra_fb=()):
+           ivdd=lambda time: np.full_like(time, 25e-3), skip_fb=(), extra_fb=(),
+           ring=lambda time: np.ones_like(time)):
     """A loop record as read_wrdata returns it.
 
-    error_ps and vtune are functions of time; counts maps a reference cycle index to its VCO count.
+    error_ps, vtune and ring (the VCO's amplitude over its final one) are functions of time;
+    counts maps a reference cycle index to its VCO count.
     """
     time = np.arange(0.0, stop, STEP)
     ref_edges = FIRST_EDGE + PERIOD * np.arange(int((stop - FIRST_EDGE) / PERIOD) + 1)
@@ -55,7 +67,7 @@ def record(error_ps=settling_error, vtune=settling_vtune, stop=500e-9, counts=No
         "time": time,
         "ref": clock(time, ref_edges, VDD),
         "fb": clock(time, fb_edges, VCLK),
-        "vco": 0.4 * np.sin(2 * np.pi * vco_phase),
+        "vco": 0.4 * ring(time) * np.sin(2 * np.pi * vco_phase),
         "vtune": vtune(time),
         "vclk": np.full_like(time, VCLK),
         "ivdd": ivdd(time),
@@ -90,26 +102,53 @@ def test_drift_fails():
     assert result.phase_error_span_ps == pytest.approx(100.0 * 19 * PERIOD / 500e-9, abs=0.1)
 
 
+def dead_vtune(time):
+    """Preset 10 mV on the slow side, the rectification as the ring starts and a 0.5 uA leak,
+    both in the correcting direction."""
+    return 0.61 - 2e-3 * starting_ring(time) ** 2 - 1e4 * time
+
+
 @pytest.mark.parametrize("start_ps", [100.0, 30.0])
 def test_dead_pump_fails(start_ps):
     # The 30 ps start keeps the mean inside the limit, so only the start direction can catch it
-    waves = record(error_ps=lambda time: start_ps + 10.0 * time / 400e-9,
-                   vtune=lambda time: np.full_like(time, 0.61))
+    waves = record(error_ps=lambda time: start_ps + 10.0 * time / 400e-9, vtune=dead_vtune,
+                   ring=starting_ring)
     result = lock.judge(waves, kvco_sign=-1)
     assert not result.locked
     assert not result.initial_direction_ok
     assert result.counts_min == result.counts_max == 24
-    assert result.vtune_span_mv == pytest.approx(0.0, abs=1e-6)
+    assert result.vtune_span_mv == pytest.approx(0.76, abs=0.01)
+
+
+def test_live_pump_passes_while_the_ring_starts():
+    waves = record(vtune=lambda time: settling_vtune(time) - 2e-3 * starting_ring(time) ** 2,
+                   ring=starting_ring)
+    result = lock.judge(waves, kvco_sign=-1)
+    assert result.initial_direction_ok
+    assert result.locked
 
 
 def reversed_vtune(time):
-    return settling_vtune(time) + 0.015 * (time / 20e-9) * np.exp(1 - time / 20e-9)
+    return 0.6 + 0.01 * np.exp(-time / 60e-9) + pumped(time)
 
 
 def test_reversed_pump_fails():
     result = lock.judge(record(vtune=reversed_vtune), kvco_sign=-1)
     assert not result.initial_direction_ok
     assert not result.locked
+
+
+@pytest.mark.parametrize("move_mv, passes", [(6.0, False), (14.0, True), (-14.0, False)])
+def test_start_move_floor(move_mv, passes):
+    # The first sample falls 1 ns before the second ref edge, the last ten cycles later
+    first = FIRST_EDGE + PERIOD - lock.SAMPLE_LEAD * PERIOD
+    share = np.clip((time_grid() - first) / (lock.START * PERIOD), 0.0, 1.0)
+    waves = record(vtune=lambda time: 0.61 - 1e-3 * move_mv * np.interp(time, time_grid(), share))
+    assert lock.judge(waves, kvco_sign=-1).initial_direction_ok is passes
+
+
+def time_grid():
+    return np.arange(0.0, 500e-9, STEP)
 
 
 def test_direction_follows_kvco_sign():
@@ -133,6 +172,23 @@ def test_wrong_vco_count_fails(count, low, high):
 def test_count_outside_window_is_ignored():
     result = lock.judge(record(counts={50: 25}), kvco_sign=-1)
     assert result.locked
+
+
+# RING START
+
+def test_ring_start_time():
+    waves = record(ring=starting_ring)
+    edges = lock.crossings(waves["time"], waves["vco"], 0.0, "rise")
+    started = lock.ring_start(waves["time"], waves["vco"], edges, (400e-9, 480e-9))
+    reached = 1.5e-9 * np.log(9.0)
+    assert reached <= started <= reached + 1.5 * PERIOD / lock.DIVIDE + STEP
+
+
+def test_ring_that_never_runs_fails_the_start():
+    waves = record(ring=lambda time: np.where(time < 400e-9, 0.5, 1.0))
+    result = lock.judge(waves, kvco_sign=-1)
+    assert not result.initial_direction_ok
+    assert not result.locked
 
 
 # VTUNE SAMPLING
