@@ -3,6 +3,7 @@ Kisqua QVCO common mode: a kick on both tanks, a kick on one stage's taps, and p
 .include $ROOT/benches/qvco_neighbours.inc
 
 * run 1: kick on both tanks; run 2: kick on the taps of stage I; run 3: supply ramp
+* The post reads the last 32 ns of each run, so the kick runs last 60 ns and the ramp 100 ns.
 .param both=1 one=0 ramp=0 tramp=1n kick=9m
 .param vup={vdd*(1-ramp)}
 
@@ -69,7 +70,7 @@ alterparam both = 1
 alterparam one = 0
 alterparam ramp = 0
 reset
-tran 3.3p 20n
+tran 3.3p 60n
 let p1i = v(p1i)
 let n1i = v(n1i)
 let p1q = v(p1q)
@@ -87,7 +88,7 @@ alterparam both = 0
 alterparam one = 1
 alterparam ramp = 0
 reset
-tran 3.3p 20n
+tran 3.3p 60n
 let p1i = v(p1i)
 let n1i = v(n1i)
 let p1q = v(p1q)
@@ -105,7 +106,7 @@ alterparam both = 0
 alterparam one = 0
 alterparam ramp = 1
 reset
-tran 3.3p 70n
+tran 3.3p 100n
 let p1i = v(p1i)
 let n1i = v(n1i)
 let p1q = v(p1q)

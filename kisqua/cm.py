@@ -9,10 +9,13 @@ from kisqua.waves import WaveError, column, crossings, print_figure, read_wrdata
 
 RUNS = ("kick_both", "kick_one", "ramp")
 WINDINGS = (("p1i", "n1i"), ("p1q", "n1q"), ("p2i", "n2i"), ("p2q", "n2q"))
-ANALYSIS_S = 12e-9       # the last part of each run, split in two halves
+WINDOW_S = 32e-9         # analysis window at the end of each run
 SAMPLE_S = 1e-12
-PAD = 8                  # zero padding of each half before the transform
-LOBE_BINS = 2.5          # half width of a Hann main lobe, in bins of one half
+MAX_STEP_S = 10e-12      # coarsest record step accepted inside the window
+PAD = 8                  # least zero padding before the transform
+LOBE_BINS = 2.5          # half width of a Hann main lobe, in bins of the unpadded window
+SMOOTH_S = 1e-9          # second moving mean of the slow common mode
+LEAD_S = 2e-9            # record before the window that the moving means need
 MIN_DIFF_V = 0.05        # differential peak below which the ring has not started
 
 
@@ -21,56 +24,82 @@ def _uniform(time, value, start, stop):
     return grid, np.interp(grid, time, value)
 
 
+def _padded_length(size):
+    return 1 << int(np.ceil(np.log2(size * PAD)))
+
+
 def _spectrum(signal):
-    """Amplitude spectrum of one detrended, Hann-windowed half, zero padded."""
+    """Amplitude spectrum of the detrended, Hann-windowed signal, zero padded."""
     index = np.arange(signal.size)
     slope, offset = np.polyfit(index, signal, 1)
     window = np.hanning(signal.size)
-    padded = np.zeros(signal.size * PAD)
-    padded[:signal.size] = (signal - slope * index - offset) * window
-    return 2 * np.abs(np.fft.rfft(padded)) / window.sum()
+    weighted = (signal - slope * index - offset) * window
+    return 2 * np.abs(np.fft.rfft(weighted, _padded_length(signal.size))) / window.sum()
+
+
+def _moving_mean(signal, length):
+    """Mean over the last length samples (fractional), from the first full span on."""
+    integral = np.concatenate(([0.0], np.cumsum(signal)))
+    index = np.arange(int(np.ceil(length)), signal.size + 1)
+    return (integral[index] - np.interp(index - length, np.arange(integral.size), integral)) / length
+
+
+def slow_swing(common, f_osc):
+    """Half the peak-to-peak of the common mode, once averaged over an oscillation period and
+    then over SMOOTH_S, over the last WINDOW_S of the given samples (on the SAMPLE_S grid).
+    """
+    slow = _moving_mean(_moving_mean(common, 1 / (f_osc * SAMPLE_S)), SMOOTH_S / SAMPLE_S)
+    needed = int(round(WINDOW_S / SAMPLE_S))
+    if slow.size < needed:
+        raise WaveError("the run is too short for the slow common-mode check")
+    return np.ptp(slow[-needed:]) / 2
 
 
 def tone_ratio(time, positive, negative):
-    """Largest sustained common-mode tone over the differential amplitude of one winding.
+    """Largest sustained common-mode component over the differential amplitude of one winding.
 
-    DC and the even harmonics of the differential oscillation are left out. A tone counts
-    with the smaller of its amplitudes in the two halves of the window, so a dying kick does
-    not count. Returns (ratio, tone frequency in Hz, differential amplitude, oscillation Hz).
+    The spectrum covers the window above its DC lobe, less a lobe at each even harmonic of the
+    differential oscillation. Below that, the slow swing stands for the component. Returns
+    (ratio, component frequency in Hz with 0 for the slow swing, differential amplitude,
+    oscillation Hz).
     """
     time = np.asarray(time, dtype=float)
     stop = time[-1]
-    start = stop - ANALYSIS_S
-    if time[0] > start:
-        raise WaveError(f"the run is shorter than the {ANALYSIS_S * 1e9:.0f} ns analysis window")
-    grid, p = _uniform(time, positive, start, stop)
-    _, n = _uniform(time, negative, start, stop)
-    diff = p - n
-    common = (p + n) / 2
+    start = stop - WINDOW_S
+    if time[0] > start - LEAD_S:
+        raise WaveError(f"the run is shorter than the {WINDOW_S * 1e9:.0f} ns analysis window")
+    steps = np.diff(time[time >= start - LEAD_S])
+    if steps.max() > MAX_STEP_S:
+        raise WaveError(f"a record step of {steps.max() * 1e12:.0f} ps in the analysis window")
 
+    # DIFFERENTIAL OSCILLATION
+    grid, p_all = _uniform(time, positive, start - LEAD_S, stop)
+    _, n_all = _uniform(time, negative, start - LEAD_S, stop)
+    inside = grid >= start
+    grid, p, n = grid[inside], p_all[inside], n_all[inside]
+    diff = p - n
     edges = crossings(grid, diff, 0.0, "rise")
     if edges.size < 3 or np.ptp(diff) / 2 < MIN_DIFF_V:
         raise WaveError("no differential oscillation in the analysis window")
     f_osc = (edges.size - 1) / (edges[-1] - edges[0])
 
-    half = grid.size // 2
-    bin_hz = 1 / (half * SAMPLE_S * PAD)
-    lobe_hz = LOBE_BINS / (half * SAMPLE_S)
-    halves_cm = [_spectrum(common[:half]), _spectrum(common[half:2 * half])]
-    halves_diff = [_spectrum(diff[:half]), _spectrum(diff[half:2 * half])]
-    frequency = np.arange(halves_cm[0].size) * bin_hz
-
-    sustained = np.minimum(*halves_cm)
+    # SPECTRAL SEARCH
+    lobe_hz = LOBE_BINS / (grid.size * SAMPLE_S)
+    spectrum_cm = _spectrum((p + n) / 2)
+    spectrum_diff = _spectrum(diff)
+    frequency = np.fft.rfftfreq(_padded_length(grid.size), SAMPLE_S)
     keep = frequency > lobe_hz
-    harmonic = np.arange(2, int(frequency[-1] / f_osc) + 2, 2) * f_osc
-    for line in harmonic:
+    for line in np.arange(2, int(frequency[-1] / f_osc) + 2, 2) * f_osc:
         keep &= np.abs(frequency - line) > lobe_hz
-    near_osc = np.abs(frequency - f_osc) <= lobe_hz
-    diff_amp = min(spectrum[near_osc].max() for spectrum in halves_diff)
-    if not keep.any():
-        raise WaveError("no frequency left to search")
-    worst = np.argmax(np.where(keep, sustained, -1.0))
-    return sustained[worst] / diff_amp, frequency[worst], diff_amp, f_osc
+    diff_amp = spectrum_diff[np.abs(frequency - f_osc) <= lobe_hz].max()
+    worst = np.argmax(np.where(keep, spectrum_cm, -1.0))
+
+    # SLOW COMMON MODE
+    slow = slow_swing((p_all + n_all) / 2, f_osc)
+
+    if slow > spectrum_cm[worst]:
+        return slow / diff_amp, 0.0, diff_amp, f_osc
+    return spectrum_cm[worst] / diff_amp, frequency[worst], diff_amp, f_osc
 
 
 def run_figures(waves):

@@ -153,33 +153,23 @@ falling zero.
 
 ## Common mode
 
-`benches/cm.sp` builds the QVCO from its parts so the taps can be reached, and makes three runs:
+`benches/cm.sp` builds the QVCO from its parts so the taps can be reached. It kicks the common mode
+of both tanks, kicks the taps of stage I alone, and ramps the supply with 40 uA (1 % of a source)
+added to ct1i. The note on the common-mode measurement gives the runs, how `kisqua.cm` reads them
+and the figures at the three corners. The worst ratio is 0.010 (slow corner, ramp run) against the
+specification's 0.1, and it comes from the taps still settling late in the ramp run, not from an
+oscillation. The taps agree within 3.1 mV after the ramp at every corner.
 
-- a 30 fC kick into each primary node at 3 ns, during steady oscillation;
-- a kick into the taps of stage I only (0.5 pC into ct1i, 50 fC into ct2i);
-- a supply ramp from 0 over 1 ns, with 40 uA (1 % of a source) added to ct1i and differential seeds
-  of 10 fC every 10 ns up to 32 ns standing for noise.
-
-`kisqua.cm` takes the common mode (p + n)/2 of all four windings over the last 12 ns of a run. It
-finds the largest component at any frequency, apart from DC and the even harmonics of the
-oscillation, that is present in both halves of that window. It then divides that component by the
-differential amplitude at the oscillation frequency.
-
-| figure | typical | slow | fast | limit |
-|---|---|---|---|---|
-| cm_ratio, worst run | 0.0011 | 0.0007 | 0.0012 | at most 0.1 |
-| differential amplitude after the ramp | 1.02 V | 0.91 V | 0.97 V | |
-| taps after the ramp, ct1i - ct1q | 2.8 mV | 2.5 mV | 2.6 mV | within 20 mV |
-
-The ring is at full amplitude about 40 ns after the supply ramp, and the sources are up within
-30 ns. The bias block's vref is still rising at 200 ns, so vbvar moves during the ramp run.
+In the ramp run the ring reaches full amplitude about 40 ns after the supply ramp at typical and
+about 65 ns at the slow corner, where it still grows by 5 % over the last 30 ns. The bias block's
+vref is still rising at 200 ns, so vbvar moves during the ramp run.
 
 ## Benches and run times
 
 | deck | what it gives | run time |
 |---|---|---|
 | `benches/tune.sp` (post `kisqua.tune`) | band table in `tune_points.txt` and the tuning figures | 10.1 min typical, 9.5 min slow, 11.7 min fast |
-| `benches/cm.sp` (post `kisqua.cm`) | the three common-mode runs in `cm_*.txt` | 4.1, 3.5 and 5.4 min |
+| `benches/cm.sp` (post `kisqua.cm`) | the three common-mode runs in `cm_*.txt` | 14.4 min typical, 11.1 min slow, 13.6 min fast |
 | `benches/qvco_startup.sp` | loop gain in the lowest and highest band | a few minutes |
 | `benches/qvco_drift.sp` | band 16 at -40, 27 and 125 C | a few minutes |
 | `benches/qvco_pushing.sp` | band 16 at 1.14, 1.2 and 1.26 V | a few minutes |
