@@ -47,7 +47,7 @@ Schematic, bench cm with the post `kisqua.cm`, at the three corners.
 | tap_delta_ramp_mv | 2.9 mV | 2.3 mV | 3.1 mV |
 | bench run time | 14.4 min | 11.1 min | 13.6 min |
 
-The common mode carries no odd harmonic above a few microvolts, a 2f line of 6 to 27 mV and a 4f line of 25 to 49 mV. The kick runs' figure is the Hann skirt of the 4f line at the edge of its exclusion band (about 2.4 % of the line), so it is an upper bound on what is there. The ramp runs' figure is the slow reading. The taps are still settling when the window opens (the bias block's vref still rises at 200 ns), and the slow common mode moves by 11 to 15 mV over the last 32 ns. At the slow corner the worst winding is a secondary, whose differential amplitude is only 0.65 V there, against 0.95 V on the primaries.
+On winding p1i the common mode carries no odd harmonic above 0.01 mV, a 2f line of 6 to 27 mV and a 4f line of 25 to 49 mV (kick_both and ramp runs). The kick runs' figure is the Hann skirt of the 4f line at the edge of its exclusion band (about 2.4 % of the line), so it is an upper bound on what is there. The ramp runs' figure is the slow reading. The taps are still settling when the window opens (the bias block's vref still rises at 200 ns), and the slow common mode moves by 11 to 15 mV over the last 32 ns. At the slow corner the worst winding is a secondary, whose differential amplitude is only 0.65 V there, against 0.95 V on the primaries.
 
 The runs now last 220 ns in all, against 110 ns before, and the bench takes 11 to 15 minutes a corner, inside its 20-minute allowance. The times were taken on a shared machine with a load of 5 to 9.
 
