@@ -16,6 +16,7 @@ MEAN_MAX_PS = 50.0
 VTUNE_SPAN_MAX_MV = 2.0
 START_MOVE_MV = 10.0       # least correcting move of vtune over the first cycles
 SAMPLE_LEAD = 0.25         # vtune sample, in reference periods ahead of each ref rising edge
+START_SETTLED_MV = 1.0     # largest vtune move over the reference period before the first sample
 RING_STARTED = 0.9         # share of the final VCO amplitude at which the ring counts as started
 
 
@@ -150,19 +151,20 @@ def judge(waves, kvco_sign):
     samples = sample_vtune(time, vtune, window[1:], period)
 
     # START DIRECTION
-    # The first sample is taken as the others are, and only once the ring runs, because the
-    # varactors' rectification moves vtune's mean by about 2 mV while the amplitude builds.
+    # The first sample counts only if the ring was running and vtune had settled a reference period
+    # earlier, because the varactors pull vtune's mean down by tens of mV as the ring starts and
+    # it takes about 25 ns to recover, far more than a dead pump moves.
     direction_ok = False
     started = ring_start(time, vco, vco_edges, (window[0], window[-1]))
-    if started is not None:
-        first = np.searchsorted(ref_edges, started + SAMPLE_LEAD * period + period / DIVIDE)
-        if first + START < ref_edges.size - WINDOW:
-            start_errors, _ = pair_edges(ref_edges[first:first + START], fb_edges, period)
-            start_errors = start_errors[np.isfinite(start_errors) & (start_errors != 0)]
-            if start_errors.size:
-                wanted = np.sign(start_errors[0]) * kvco_sign
-                ends = sample_vtune(time, vtune, ref_edges[[first, first + START]], period)
-                direction_ok = bool(wanted * (ends[1] - ends[0]) >= START_MOVE_MV * 1e-3)
+    ahead = np.array([ref_edges[0] - period, ref_edges[0], ref_edges[START]])
+    earliest = ahead[0] - SAMPLE_LEAD * period - period / DIVIDE
+    if started is not None and earliest >= max(started, time[0]):
+        before, first, last = sample_vtune(time, vtune, ahead, period)
+        start_errors, _ = pair_edges(ref_edges[:START], fb_edges, period)
+        start_errors = start_errors[np.isfinite(start_errors) & (start_errors != 0)]
+        if start_errors.size and abs(first - before) <= START_SETTLED_MV * 1e-3:
+            wanted = np.sign(start_errors[0]) * kvco_sign
+            direction_ok = bool(wanted * (last - first) >= START_MOVE_MV * 1e-3)
 
     # POWER
     product = vdd * ivdd

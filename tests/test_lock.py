@@ -9,7 +9,7 @@ STEP = 10e-12
 RISE = 40e-12
 VDD = 1.2
 VCLK = 0.95
-FIRST_EDGE = 1e-9
+FIRST_EDGE = 9e-9
 
 
 def settling_error(time):
@@ -19,11 +19,12 @@ def settling_error(time):
 def pumped(time):
     """The live pump's correcting move of vtune, from the first ref edge on."""
     since = np.clip(time - FIRST_EDGE, 0.0, None)
-    return 0.07 * (1 - np.exp(-since / 12e-9)) * np.exp(-since / 50e-9)
+    return (0.07 * (1 - np.exp(-since / 12e-9)) * np.exp(-since / 50e-9)
+            + 0.01 * (1 - np.exp(-since / 60e-9)))
 
 
 def settling_vtune(time):
-    return 0.6 + 0.01 * np.exp(-time / 60e-9) - pumped(time)
+    return 0.61 - pumped(time)
 
 
 def starting_ring(time):
@@ -85,7 +86,7 @@ def test_settled_loop_passes():
     assert result.phase_error_span_ps < 0.1
     assert result.counts_min == result.counts_max == 24
     assert result.vtune_span_mv < 0.1
-    assert result.ref_cycles == 124
+    assert result.ref_cycles == 122
 
 
 def test_figures_names_and_order():
@@ -128,8 +129,29 @@ def test_live_pump_passes_while_the_ring_starts():
     assert result.locked
 
 
+def test_unsettled_start_fails():
+    # vtune still recovers from the ring's start, in the correcting direction, at the first ref edge
+    waves = record(error_ps=lambda time: np.full_like(time, 30.0),
+                   vtune=lambda time: 0.61 + 0.04 * np.exp(-time / 8e-9))
+    assert not lock.judge(waves, kvco_sign=-1).initial_direction_ok
+
+
+def test_pump_pulse_before_the_first_edge_fails():
+    waves = record(vtune=lambda time: settling_vtune(time) - 0.3 * (time > FIRST_EDGE - 4e-9))
+    assert not lock.judge(waves, kvco_sign=-1).initial_direction_ok
+
+
+@pytest.mark.parametrize("cut, passes", [(2e-9, True), (3.9e-9, False)])
+def test_start_needs_a_settled_period_in_the_record(cut, passes):
+    # The earliest sample spans 3.83 to 4.0 ns
+    waves = record()
+    late = waves["time"] >= cut
+    waves = {name: values[late] if values.size == late.size else values for name, values in waves.items()}
+    assert lock.judge(waves, kvco_sign=-1).initial_direction_ok is passes
+
+
 def reversed_vtune(time):
-    return 0.6 + 0.01 * np.exp(-time / 60e-9) + pumped(time)
+    return 0.61 + pumped(time)
 
 
 def test_reversed_pump_fails():
@@ -140,8 +162,8 @@ def test_reversed_pump_fails():
 
 @pytest.mark.parametrize("move_mv, passes", [(6.0, False), (14.0, True), (-14.0, False)])
 def test_start_move_floor(move_mv, passes):
-    # The first sample falls 1 ns before the second ref edge, the last ten cycles later
-    first = FIRST_EDGE + PERIOD - lock.SAMPLE_LEAD * PERIOD
+    # The first sample falls 1 ns before the first ref edge, the last ten cycles later
+    first = FIRST_EDGE - lock.SAMPLE_LEAD * PERIOD
     share = np.clip((time_grid() - first) / (lock.START * PERIOD), 0.0, 1.0)
     waves = record(vtune=lambda time: 0.61 - 1e-3 * move_mv * np.interp(time, time_grid(), share))
     assert lock.judge(waves, kvco_sign=-1).initial_direction_ok is passes
@@ -185,7 +207,7 @@ def test_ring_start_time():
 
 
 def test_ring_that_never_runs_fails_the_start():
-    waves = record(ring=lambda time: np.where(time < 400e-9, 0.5, 1.0))
+    waves = record(ring=lambda time: np.where(time < FIRST_EDGE - 2e-9, 0.5, 1.0))
     result = lock.judge(waves, kvco_sign=-1)
     assert not result.initial_direction_ok
     assert not result.locked

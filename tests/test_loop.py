@@ -100,7 +100,7 @@ def test_module_entry_point(tmp_path):
     done = subprocess.run([sys.executable, "-m", "kisqua.loop"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, check=False)
     assert done.returncode == 0, done.stderr
-    assert "ref_cycles = 49" in done.stdout
+    assert "ref_cycles = 47" in done.stdout
 
     (tmp_path / "loop.txt").unlink()
     done = subprocess.run([sys.executable, "-m", "kisqua.loop"], cwd=ROOT, env=environment,

@@ -31,18 +31,23 @@ The loop is locked when every check below passes. The last 20 reference cycles a
 
 | check | cycles | requirement |
 |---|---|---|
-| start direction | first 10 after the ring has started | vtune moves at least 10 mV in the direction sign(phase error) x sign(kvco) |
+| start direction | first 10 | vtune moves at least 10 mV in the direction sign(phase error) x sign(kvco), from a settled start |
 | VCO count | last 20 | exactly 24 rising vco crossings in every cycle |
 | pairing | last 20 | every ref edge that opens a cycle has its fb edge, and no fb edge is left over |
 | phase error span | last 20 | at most 10 ps |
 | mean phase error | last 20 | within +-50 ps |
 | vtune span | last 20 | under 2 mV |
 
-The start direction compares two vtune samples, both taken as the others are, ten reference cycles apart. The first is the sample ahead of the first ref edge that falls after the ring has started, and the sign of the first paired phase error from that edge on gives the direction that corrects it. The ring counts as started at the end of the first VCO cycle whose amplitude (half its peak-to-peak) reaches 90 % of the median cycle amplitude over the last 20 reference cycles. The ten cycles must end before the last 20 begin, or the check fails.
+The start direction compares the vtune sample ahead of the first ref edge with the one ahead of the ref edge that closes the tenth cycle, both taken as the others are. The sign of the first paired phase error gives the direction that corrects it. The first sample only counts from a settled start, which means both of these:
 
-The samples are compared like with like because the varactors rectify the swing. While the ring builds up, the mean of vtune over a VCO period moves by about 2 mV with no pump current at all, so the preset value at time zero is no baseline. The 10 mV floor is set well above what a dead pump moves in ten cycles (the rest of that step after the ring has started, and leakage under 15 nA, which is about 0.01 mV). A working pump moves vtune by tens of mV in that time. With a 100 ps error the proportional path alone is about Icp x R x 100 ps / 4 ns = 60 mV while the pump is on, and a linear model of the loop (200 uA, 12 kohm, 50 pF with 0.75 pF, -155 MHz/V) puts the sample ten cycles in about 38 mV from the first.
+- the ring has started before the sample one reference period earlier begins. It counts as started at the end of the first VCO cycle whose amplitude (half its peak-to-peak) reaches 90 % of the median cycle amplitude over the last 20 reference cycles;
+- that earlier sample and the first sample differ by at most 1 mV.
 
-Note that the check sees the pump's whole move only when the ring has started before the first ref edge. A ring that is still building up at that edge pushes the first sample to a later edge, after the first pump pulses, and the move left to see is smaller. The loop bench kicks the ring at time zero and places the first ref edge after the divider's release at 2 ns, so this should not arise there.
+Otherwise the check fails. A start that is not settled cannot be told apart from pump action, because the varactors rectify the swing. In a 60 ns run of the loop bench at typical with the pump's bias cut (schematic, run by hand outside the sign-off), vtune's mean fell 40 mV within 1.2 ns of the ring's kick and recovered through R1 with a time constant of about 8 ns, to 1.8 mV below its preset. At the first ref edge (4.45 ns) it was still 26 mV below its final value. The step between samples a reference period apart fell below 1 mV about 24 ns after the kick, and the move left after that was 1.7 mV. The loop bench must therefore hold its first ref edge until about 40 ns after the ring's kick, so the check has a settled start at every corner.
+
+The 10 mV floor is well above what a dead pump moves in ten cycles from a settled start (the rest of the recovery, about 2 mV, and leakage under 15 nA, which is about 0.01 mV). A working pump moves vtune by tens of mV in that time. With a 100 ps error the proportional path alone is about Icp x R x 100 ps / 4 ns = 60 mV while the pump is on. A discrete-time estimate of the linear loop (200 uA, 12 kohm, 50 pF with 0.75 pF, -155 MHz/V) puts the sample ten cycles in about 38 mV from the first.
+
+The earlier check compared vtune's preset at time zero with the tenth sample, so the shift that the rectification leaves on vtune counted as a pump's move. In the same dead-pump run that was 1.9 mV in the correcting direction, which passed the former 1 mV floor. The present check fails that run, since its start is not settled.
 
 ## Figures
 
@@ -66,4 +71,4 @@ A phase figure that cannot be computed, because no fb edge paired, is left out, 
 
 ## Tests
 
-`tests/test_lock.py` builds synthetic records in the test: a loop that settles to 2 ps (passes), a 100 ps drift, a dead pump from 100 ps and from 30 ps whose ring starts in the record (a 2 mV rectification step and a 0.5 uA leak, both in the correcting direction, fails), a live pump with the same ring start (passes), a reversed pump, a steady move of 6 mV and of 14 mV in the correcting direction and of 14 mV against it, the time at which a known ring envelope counts as started, a ring that reaches its amplitude only near the end, a cycle of 23 or of 25 VCO cycles, a 2.5 mV vtune bump at the sampling phase and the same bump between samples, early and late pairing, a missing or extra fb edge, and power against a known current. `tests/test_loop.py` runs the post on written files, including a missing column, a garbled line, a missing or contradictory kvco_sign and a run that is too short.
+`tests/test_lock.py` builds synthetic records in the test: a loop that settles to 2 ps (passes), a 100 ps drift, a dead pump from 100 ps and from 30 ps whose ring starts in the record (a 2 mV rectification step and a 0.5 uA leak, both in the correcting direction, fails), a live pump with the same ring start (passes), a start whose vtune still recovers in the correcting direction, a pump pulse before the first ref edge, a record that begins too late for the earlier sample, a reversed pump, a steady move of 6 mV and of 14 mV in the correcting direction and of 14 mV against it, the time at which a known ring envelope counts as started, a ring that reaches its amplitude only after the first ref edge, a cycle of 23 or of 25 VCO cycles, a 2.5 mV vtune bump at the sampling phase and the same bump between samples, early and late pairing, a missing or extra fb edge, and power against a known current. `tests/test_loop.py` runs the post on written files, including a missing column, a garbled line, a missing or contradictory kvco_sign and a run that is too short.
