@@ -43,7 +43,7 @@ The start direction compares the vtune sample ahead of the first ref edge with t
 - the ring has started before the sample one reference period earlier begins. It counts as started at the end of the first VCO cycle whose amplitude (half its peak-to-peak) reaches 90 % of the median cycle amplitude over the last 20 reference cycles;
 - that earlier sample and the first sample differ by at most 1 mV.
 
-Otherwise the check fails. A start that is not settled cannot be told apart from pump action, because the varactors rectify the swing. In a 60 ns run of the loop bench at typical with the pump's bias cut (schematic, run by hand outside the sign-off), vtune's mean fell 40 mV within 1.2 ns of the ring's kick and recovered through R1 with a time constant of about 8 ns, to 1.8 mV below its preset. At the first ref edge (4.45 ns) it was still 26 mV below its final value. The step between samples a reference period apart fell below 1 mV about 24 ns after the kick, and the move left after that was 1.7 mV. The loop bench must therefore hold its first ref edge until about 40 ns after the ring's kick, so the check has a settled start at every corner.
+Otherwise the check fails. A start that is not settled cannot be told apart from pump action, because the varactors rectify the swing. In a 60 ns run of the loop bench at typical with the pump's bias cut (schematic, run by hand outside the sign-off), vtune's mean fell 40 mV within 1.2 ns of the ring's kick and recovered through R1 with a time constant of about 8 ns, to 1.8 mV below its preset. At the first ref edge (4.45 ns) it was still 26 mV below its final value. The step between samples a reference period apart fell below 1 mV about 24 ns after the kick, and the move left after that was 1.7 mV. A loop bench must therefore hold its divider in reset and its first ref edge until about 40 ns after the ring's kick, so the check has a settled start at every corner. Both loop benches place that edge earlier today (4.5 ns in `loop`, 1.4 ns in `loop_model`), so their start check fails until they are changed. A hand-run copy of `loop_model` at typical with the divider released at 38 ns and the first ref edge at 39.35 ns gave a settled start (0.00 mV), a correcting move of 42.9 mV and locked = 1. The same copy with the pump held off moved 0.00 mV and with the pump reversed 84.7 mV the wrong way, and both failed.
 
 The 10 mV floor is well above what a dead pump moves in ten cycles from a settled start (the rest of the recovery, about 2 mV, and leakage under 15 nA, which is about 0.01 mV). A working pump moves vtune by tens of mV in that time. With a 100 ps error the proportional path alone is about Icp x R x 100 ps / 4 ns = 60 mV while the pump is on. A discrete-time estimate of the linear loop (200 uA, 12 kohm, 50 pF with 0.75 pF, -155 MHz/V) puts the sample ten cycles in about 38 mV from the first.
 
