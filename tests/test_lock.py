@@ -136,6 +136,13 @@ def test_unsettled_start_fails():
     assert not lock.judge(waves, kvco_sign=-1).initial_direction_ok
 
 
+@pytest.mark.parametrize("step_mv, passes", [(0.5, True), (2.0, False), (-2.0, False)])
+def test_settled_start_limit(step_mv, passes):
+    # A step between the earlier sample (3.83 to 4.0 ns) and the first one (7.83 to 8.0 ns)
+    waves = record(vtune=lambda time: settling_vtune(time) + 1e-3 * step_mv * (time > 6e-9))
+    assert lock.judge(waves, kvco_sign=-1).initial_direction_ok is passes
+
+
 def test_pump_pulse_before_the_first_edge_fails():
     waves = record(vtune=lambda time: settling_vtune(time) - 0.3 * (time > FIRST_EDGE - 4e-9))
     assert not lock.judge(waves, kvco_sign=-1).initial_direction_ok
@@ -206,7 +213,7 @@ def test_ring_start_time():
     assert reached <= started <= reached + 1.5 * PERIOD / lock.DIVIDE + STEP
 
 
-def test_ring_that_never_runs_fails_the_start():
+def test_ring_that_starts_late_fails_the_start():
     waves = record(ring=lambda time: np.where(time < FIRST_EDGE - 2e-9, 0.5, 1.0))
     result = lock.judge(waves, kvco_sign=-1)
     assert not result.initial_direction_ok

@@ -71,4 +71,4 @@ A phase figure that cannot be computed, because no fb edge paired, is left out, 
 
 ## Tests
 
-`tests/test_lock.py` builds synthetic records in the test: a loop that settles to 2 ps (passes), a 100 ps drift, a dead pump from 100 ps and from 30 ps whose ring starts in the record (a 2 mV rectification step and a 0.5 uA leak, both in the correcting direction, fails), a live pump with the same ring start (passes), a start whose vtune still recovers in the correcting direction, a pump pulse before the first ref edge, a record that begins too late for the earlier sample, a reversed pump, a steady move of 6 mV and of 14 mV in the correcting direction and of 14 mV against it, the time at which a known ring envelope counts as started, a ring that reaches its amplitude only after the first ref edge, a cycle of 23 or of 25 VCO cycles, a 2.5 mV vtune bump at the sampling phase and the same bump between samples, early and late pairing, a missing or extra fb edge, and power against a known current. `tests/test_loop.py` runs the post on written files, including a missing column, a garbled line, a missing or contradictory kvco_sign and a run that is too short.
+`tests/test_lock.py` builds synthetic records in the test: a loop that settles to 2 ps (passes), a 100 ps drift, a dead pump from 100 ps and from 30 ps whose ring starts in the record (a 2 mV rectification step and a 0.5 uA leak, both in the correcting direction, fails), a live pump with the same ring start (passes), a start whose vtune still recovers in the correcting direction, a step of 0.5 mV or of 2 mV either way between the two start samples, a pump pulse before the first ref edge, a record that begins too late for the earlier sample, a reversed pump, a steady move of 6 mV and of 14 mV in the correcting direction and of 14 mV against it, the time at which a known ring envelope counts as started, a ring that reaches its amplitude only after the first ref edge, a cycle of 23 or of 25 VCO cycles, a 2.5 mV vtune bump at the sampling phase and the same bump between samples, early and late pairing, a missing or extra fb edge, and power against a known current. `tests/test_loop.py` runs the post on written files, including a missing column, a garbled line, a missing or contradictory kvco_sign and a run that is too short.
