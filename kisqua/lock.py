@@ -14,8 +14,10 @@ MIN_CYCLES = 30
 SPAN_MAX_PS = 10.0
 MEAN_MAX_PS = 50.0
 VTUNE_SPAN_MAX_MV = 2.0
-START_MOVE_MV = 1.0        # least correcting move of vtune over the first cycles
+START_MOVE_MV = 10.0       # least correcting move of vtune over the first cycles
 SAMPLE_LEAD = 0.25         # vtune sample, in reference periods ahead of each ref rising edge
+START_SETTLED_MV = 1.0     # largest vtune move over the reference period before the first sample
+RING_STARTED = 0.9         # share of the final VCO amplitude at which the ring counts as started
 
 
 class LockError(WaveError):
@@ -103,6 +105,21 @@ def sample_vtune(time, vtune, edges, period):
     return (np.interp(stop, time, integral) - np.interp(start, time, integral)) / (stop - start)
 
 
+def ring_start(time, vco, vco_edges, window):
+    """End of the first VCO cycle whose amplitude reaches RING_STARTED of the median amplitude
+    over the window (a pair of times). None when no cycle does.
+    """
+    if vco_edges.size < 2:
+        return None
+    bounds = np.searchsorted(time, vco_edges)
+    amplitude = (np.maximum.reduceat(vco, bounds) - np.minimum.reduceat(vco, bounds))[:-1] / 2
+    late = (vco_edges[:-1] >= window[0]) & (vco_edges[1:] <= window[1])
+    if not late.any():
+        return None
+    started = np.flatnonzero(amplitude >= RING_STARTED * np.median(amplitude[late]))
+    return vco_edges[started[0] + 1]
+
+
 def judge(waves, kvco_sign):
     """Apply the lock rule to a loop record (a dict of columns as read by read_wrdata)."""
     if kvco_sign not in (-1, 1):
@@ -134,13 +151,20 @@ def judge(waves, kvco_sign):
     samples = sample_vtune(time, vtune, window[1:], period)
 
     # START DIRECTION
-    start_errors, _ = pair_edges(ref_edges[:START], fb_edges, period)
-    start_errors = start_errors[np.isfinite(start_errors) & (start_errors != 0)]
+    # The first sample counts only if the ring was running and vtune had settled a reference period
+    # earlier, because the varactors pull vtune's mean down by tens of mV as the ring starts and
+    # it takes about 25 ns to recover, far more than a dead pump moves.
     direction_ok = False
-    if start_errors.size:
-        wanted = np.sign(start_errors[0]) * kvco_sign
-        moved = sample_vtune(time, vtune, ref_edges[START:START + 1], period)[0] - vtune[0]
-        direction_ok = bool(wanted * moved >= START_MOVE_MV * 1e-3)
+    started = ring_start(time, vco, vco_edges, (window[0], window[-1]))
+    ahead = np.array([ref_edges[0] - period, ref_edges[0], ref_edges[START]])
+    earliest = ahead[0] - SAMPLE_LEAD * period - period / DIVIDE
+    if started is not None and earliest >= max(started, time[0]):
+        before, first, last = sample_vtune(time, vtune, ahead, period)
+        start_errors, _ = pair_edges(ref_edges[:START], fb_edges, period)
+        start_errors = start_errors[np.isfinite(start_errors) & (start_errors != 0)]
+        if start_errors.size and abs(first - before) <= START_SETTLED_MV * 1e-3:
+            wanted = np.sign(start_errors[0]) * kvco_sign
+            direction_ok = bool(wanted * (last - first) >= START_MOVE_MV * 1e-3)
 
     # POWER
     product = vdd * ivdd
