@@ -15,7 +15,6 @@ Kisqua closed loop on transistors, started near lock
 .param trel = 1
 .param tedge = 30p
 .param kick = 9m
-.param iload = 250u
 .param r_keep = 1e15
 
 * SUPPLIES
@@ -104,10 +103,6 @@ ccmp cmp_out 0 10f
 ik1i xdut.n1i xdut.p1i pwl(0 {kick} 1p 0)
 ik1q xdut.n1q xdut.p1q pwl(0 {kick} 1p 0)
 
-* In the operating point the ring is still, so the divider and the detector draw far less from vclk
-* than when running, and vreg's slow amplifier would take microseconds to follow the step. A sink of
-* the running load's size holds vreg at its running point and is released in the first picosecond.
-ipre xdut.vclk 0 pwl(0 {iload} 1p 0)
 .ic v(xdut.vtune)={vt0} v(xdut.xlf.zero)={vt0}
 
 * The detector's flip-flops have three stable states with ref and fb still, and the operating point
@@ -207,14 +202,15 @@ if v_lock < 0.3 or v_lock > $supply - 0.3
 end
 
 * FIRST FEEDBACK EDGE AND THE REFERENCE DRIVER'S DELAY
-* The divider is released at 2 ns, and one reference edge comes at 20 ns, after the first fb edges.
-set t_release = 2e-9
+* The ring runs for 36 ns before the divider is released, so vtune has recovered from the ring's
+* start before the first reference edge. One reference edge comes at 44 ns, after the first fb edge.
+set t_release = 36e-9
 alterparam vt0 = $&v_start
 alterparam r_keep = 1e15
 alterparam trel = $t_release
-alterparam tref = 20n
+alterparam tref = 44n
 reset
-tran 3.333p 21n 0 3.333p
+tran 3.333p 45n 0 3.333p
 let clk_rail = mean(v(xdut.vclk))
 let fb_mid = clk_rail / 2
 let ref_mid = $supply / 2
@@ -223,34 +219,17 @@ let t_fb = 0
 let t_ref = 0
 meas tran t_fb when v(fb)=$&fb_mid rise=1 td=$t_release
 meas tran t_ref when v(ref)=$&ref_mid rise=1
-if t_fb <= 0 or t_ref <= 0
-  echo "loop: no fb or ref edge in the start run"
+if t_fb <= 0 or t_ref <= 0 or t_fb > 44e-9
+  echo "loop: no fb edge before the reference edge, or no ref edge, in the start run"
   quit 1
 end
-let ref_delay = t_ref - 20e-9 - tedge / 2
-
-* The start run's residual slope of vclk, on about 88 pF, trims the preset load for the closed loop.
-* The detector and the pump's switch gates are idle in the start run; they add 36 to 48 uA in lock
-* (the closed loop's first 50 ns at the slow and typical corners).
-let vclk_early = 0
-let vclk_late = 0
-meas tran vclk_early avg v(xdut.vclk) from=8n to=10n
-meas tran vclk_late avg v(xdut.vclk) from=18n to=20n
-if vclk_early <= 0 or vclk_late <= 0
-  echo "loop: no vclk average in the start run"
-  quit 1
-end
-let load_fix = 250e-6 - 88e-12 * (vclk_late - vclk_early) / 10e-9 + 42e-6
-let load_ua = load_fix * 1e6
-echo "preset_vclk_load_ua = $&load_ua"
-set preset_load = "$&load_fix"
+let ref_delay = t_ref - 44e-9 - tedge / 2
 let t_start = t_fb - 100e-12 - ref_delay - tedge / 2
 let first_fb_ns = t_fb * 1e9
 echo "first_fb_ns = $&first_fb_ns"
 
 * CLOSED LOOP
 alterparam tref = $&t_start
-alterparam iload = $preset_load
 reset
 tran 3.333p 500n 0 3.333p
 let ref = v(ref)
