@@ -24,9 +24,10 @@ vfb fs 0 pulse(0 {edges*vclk} {2n+dt} 30p 30p 1.97n 4n)
 rfb fs fb 100
 
 * DETECTOR, PUMP AND FILTER
+* Wired as in the macro: the detector's up drives the sink and its dn the source.
 xpfd ref fb up upb dn dnb vclk 0 pfd
 vcal calh 0 {cal*vdd}
-xcp up upb dn dnb out calh vref ibias vdd 0 cp
+xcp dn dnb up upb out calh vref ibias vdd 0 cp
 xlf out 0 lf
 
 * ROUTES BETWEEN THE BLOCKS
@@ -67,23 +68,23 @@ print leak_na_0p3 leak_na_0p6 leak_na_top
 alterparam edges=1
 
 * PLATEAU CURRENTS AND CHARGE, OUT HELD
-* fb 1.5 ns late leaves an up-only interval, 1.5 ns early a dn-only one. The current is
-* averaged from 1.35 to 1.95 ns after the source edge, which is still 0.4 ns into the pulse
-* at the slow corner, where the detector is slowest. The slopes of the charge between 0 and 1.5 ns give
-* the gain that the loop sees for large errors, switching charge included.
+* fb 1.5 ns early leaves a source-only interval, 1.5 ns late a sink-only one. The current is
+* averaged over 0.6 ns that start 1.35 ns after the leading source edge, which is still 0.4 ns
+* into the pulse at the slow corner, where the detector is slowest. The slopes of the charge
+* between 0 and 1.5 ns give the gain that the loop sees for large errors, switching charge included.
 foreach s 0 1 2
   alterparam sel=$s
-  alterparam dt=1.5n
-  reset
-  tran 2p 10n
-  meas tran iup avg i(vhold) from=7.35n to=7.95n
-  meas tran qup integ i(vhold) from=5.5n to=9.5n
-  set iup$s = "$&iup"
-  set qup$s = "$&qup"
   alterparam dt=-1.5n
   reset
   tran 2p 10n
-  meas tran idn avg i(vhold) from=5.85n to=6.45n
+  meas tran iup avg i(vhold) from=5.85n to=6.45n
+  meas tran qup integ i(vhold) from=5.5n to=9.5n
+  set iup$s = "$&iup"
+  set qup$s = "$&qup"
+  alterparam dt=1.5n
+  reset
+  tran 2p 10n
+  meas tran idn avg i(vhold) from=7.35n to=7.95n
   meas tran qdn integ i(vhold) from=5.5n to=9.5n
   set idn$s = "$&idn"
   set qdn$s = "$&qdn"
@@ -139,7 +140,8 @@ print mismatch_max_pct offset_max_ps leak_max_na leak_spe_ps
 set iavg = "$&avg1"
 
 * SMALL PHASE ERRORS AT 0.6 V
-* Net charge against phase error near zero; a dead zone would flatten the gain.
+* Net charge against phase error near zero; a dead zone would flatten the gain. fb late
+* sinks, so the charge falls as dt rises.
 alterparam sel=1
 foreach k 1 2 3 4
   if $k = 1
@@ -165,8 +167,8 @@ let q_m10_fc = ($q2)*1e15
 let q_0_fc = ($q01)*1e15
 let q_p10_fc = ($q3)*1e15
 let q_p30_fc = ($q4)*1e15
-let gain_10ps_ratio = (($q3) - ($q2))/20p/($iavg*1e-6)
-let gain_30ps_ratio = (($q4) - ($q1))/60p/($iavg*1e-6)
+let gain_10ps_ratio = (($q2) - ($q3))/20p/($iavg*1e-6)
+let gain_30ps_ratio = (($q1) - ($q4))/60p/($iavg*1e-6)
 print q_m30_fc q_m10_fc q_0_fc q_p10_fc q_p30_fc gain_10ps_ratio gain_30ps_ratio
 
 * INTO THE FILTER: FB LATE, EARLY, ALIGNED

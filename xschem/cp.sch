@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 280 0 1 {name=l8 lab=vdd}
 T {200 uA source at 1.7 uA/um, low Vdsat
 keeps it saturated at out = vdd - 0.3 V} -40 325 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MSu l=0.13e-6 w=1.5e-6 ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 310 0 1 {name=l9 lab=out}
+C {lab_pin.sym} 440 310 0 1 {name=l9 lab=sw}
 C {lab_pin.sym} 400 280 0 0 {name=l10 lab=upb}
 C {lab_pin.sym} 440 250 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} 440 280 0 1 {name=l12 lab=vdd}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 860 250 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} 860 280 0 1 {name=l16 lab=vdd}
 T {up dummy, same as MSu} 800 325 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 280 0 0 {name=MSd l=0.13e-6 w=1.5e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 250 0 1 {name=l17 lab=out}
+C {lab_pin.sym} 1280 250 0 1 {name=l17 lab=sw}
 C {lab_pin.sym} 1240 280 0 0 {name=l18 lab=dn}
 C {lab_pin.sym} 1280 310 0 1 {name=l19 lab=sn}
 C {lab_pin.sym} 1280 280 0 1 {name=l20 lab=vss}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 560 0 1 {name=l24 lab=vss}
 T {dn dummy, same as MSd} -40 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 560 0 0 {name=MNs l=1e-6 w=20e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 530 0 1 {name=l25 lab=sn}
-C {lab_pin.sym} 400 560 0 0 {name=l26 lab=ng}
+C {lab_pin.sym} 400 560 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 440 590 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 440 560 0 1 {name=l28 lab=vss}
 T {200 uA sink, four units of MN0; 2.5 uA/um
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1280 1040 0 1 {name=l44 lab=vss}
 T {same as MSdr} 1220 1085 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNr l=1e-6 w=20e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l45 lab=snr}
-C {lab_pin.sym} -20 1320 0 0 {name=l46 lab=ng}
+C {lab_pin.sym} -20 1320 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 20 1350 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 1320 0 1 {name=l48 lab=vss}
 T {one unit of MNs} -40 1365 0 0 0.15 0.15 {}
@@ -107,11 +107,11 @@ T {1 pF Miller capacitor across MPr, puts the
 matching loop near 15 MHz} 380 1365 0 0 0.15 0.15 {}
 T {SINK GATE} 0 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=Cg model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l51 lab=ng}
+C {lab_pin.sym} 0 1770 0 0 {name=l51 lab=ibias}
 C {lab_pin.sym} 0 1830 0 0 {name=l52 lab=vss}
-T {holds the sink gate against the switch
-edges that reach it through MNs, which the
-pass device would otherwise let through} -40 1845 0 0 0.15 0.15 {}
+T {2 pF on the sink gate (ibias) holds it
+against the switch edges that reach it
+through MNs} -40 1845 0 0 0.15 0.15 {}
 T {MATCHING AMPLIFIER} 0 2220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2280 0 0 {name=MA2n1 l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2250 0 1 {name=l53 lab=A2pa}
@@ -270,30 +270,33 @@ C {lab_pin.sym} 860 4330 0 1 {name=l145 lab=vref}
 C {lab_pin.sym} 860 4360 0 1 {name=l146 lab=vdd}
 T {passes vref while parked; vref is 0.6 V,
 so a PMOS alone is enough} 800 4405 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4360 0 0 {name=MKd l=0.13e-6 w=16e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4360 0 0 {name=MKd l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 4390 0 1 {name=l147 lab=out}
 C {lab_pin.sym} 1240 4360 0 0 {name=l148 lab=calb}
 C {lab_pin.sym} 1280 4330 0 1 {name=l149 lab=dum}
 C {lab_pin.sym} 1280 4360 0 1 {name=l150 lab=vdd}
 T {ties out to dum while parked, so the
-follower drives the filter; 16 um keeps it
-well below the filter resistor. dum equals
-out otherwise, so it leaks nothing} 1220 4405 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4640 0 0 {name=MKg l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4610 0 1 {name=l151 lab=ibias}
+follower drives the filter; 8 um settles C1
+within 2.3 us at the slow corner, and a
+wider one puts more charge into out at
+release. dum equals out otherwise, so it
+leaks nothing} 1220 4405 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4640 0 0 {name=MTn l=0.13e-6 w=10e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4610 0 1 {name=l151 lab=sw}
 C {lab_pin.sym} -20 4640 0 0 {name=l152 lab=calb}
-C {lab_pin.sym} 20 4670 0 1 {name=l153 lab=ng}
+C {lab_pin.sym} 20 4670 0 1 {name=l153 lab=out}
 C {lab_pin.sym} 20 4640 0 1 {name=l154 lab=vss}
-T {passes the sink gate bias in normal
-operation} -40 4685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 4640 0 0 {name=MKz l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 4610 0 1 {name=l155 lab=ng}
+T {output pass gate, NMOS half, carries the
+bottom of the window; opens only while
+parked, so the mirrors keep running} -40 4685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 4640 0 0 {name=MTp l=0.13e-6 w=20e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 4670 0 1 {name=l155 lab=sw}
 C {lab_pin.sym} 400 4640 0 0 {name=l156 lab=cal_hold}
-C {lab_pin.sym} 440 4670 0 1 {name=l157 lab=vss}
-C {lab_pin.sym} 440 4640 0 1 {name=l158 lab=vss}
-T {grounds the sink gate while parked. MPr
-then lifts x, and the matching amplifier
-turns the sources off through pg} 380 4685 0 0 0.15 0.15 {}
+C {lab_pin.sym} 440 4610 0 1 {name=l157 lab=out}
+C {lab_pin.sym} 440 4640 0 1 {name=l158 lab=vdd}
+T {PMOS half, twice the NMOS, carries the top
+of the window; about 200 ohm for the pair,
+20 mV at the full pump current} 380 4685 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 4640 0 0 {name=MIcn l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 4610 0 1 {name=l159 lab=calb}
 C {lab_pin.sym} 820 4640 0 0 {name=l160 lab=cal_hold}
@@ -306,6 +309,15 @@ C {lab_pin.sym} 1240 4640 0 0 {name=l164 lab=cal_hold}
 C {lab_pin.sym} 1280 4610 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1280 4640 0 1 {name=l166 lab=vdd}
 T {minimum, cal_hold is static} 1220 4685 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4920 0 0 {name=MKs l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4950 0 1 {name=l185 lab=sw}
+C {lab_pin.sym} -20 4920 0 0 {name=l186 lab=calb}
+C {lab_pin.sym} 20 4890 0 1 {name=l187 lab=dum}
+C {lab_pin.sym} 20 4920 0 1 {name=l188 lab=vdd}
+T {ties the switch node to dum while parked,
+so the pulses that still arrive move
+charge between dum and itself and sw
+meets out at dum's voltage on release} -40 4965 0 0 0.15 0.15 {}
 T {WIRING} 0 5060 0 0 0.25 0.25 {}
 C {parax_cap.sym} 0 5120 0 0 {name=Cw1 gnd=vss value=3f m=1}
 C {lab_pin.sym} 0 5110 0 0 {name=l167 lab=out}
@@ -317,7 +329,7 @@ C {parax_cap.sym} 840 5120 0 0 {name=Cw3 gnd=vss value=5f m=1}
 C {lab_pin.sym} 840 5110 0 0 {name=l169 lab=pg}
 T {gate line along the sources, about 30 um} 800 5165 0 0 0.15 0.15 {}
 C {parax_cap.sym} 1260 5120 0 0 {name=Cw4 gnd=vss value=5f m=1}
-C {lab_pin.sym} 1260 5110 0 0 {name=l170 lab=ng}
+C {lab_pin.sym} 1260 5110 0 0 {name=l170 lab=ibias}
 T {gate line along the sinks, about 30 um} 1220 5165 0 0 0.15 0.15 {}
 C {parax_cap.sym} 0 5400 0 0 {name=Cw5 gnd=vss value=2f m=1}
 C {lab_pin.sym} 0 5390 0 0 {name=l171 lab=up}
@@ -346,3 +358,7 @@ T {vref from the bias cell, about 200 um} 1220 5725 0 0 0.15 0.15 {}
 C {parax_cap.sym} 0 5960 0 0 {name=Cw13 gnd=vss value=2f m=1}
 C {lab_pin.sym} 0 5950 0 0 {name=l179 lab=a1p}
 T {about 10 um} -40 6005 0 0 0.15 0.15 {}
+C {parax_cap.sym} 420 5960 0 0 {name=Cw14 gnd=vss value=3f m=1}
+C {lab_pin.sym} 420 5950 0 0 {name=l189 lab=sw}
+T {switch drains to the pass gate, about 20
+um} 380 6005 0 0 0.15 0.15 {}
