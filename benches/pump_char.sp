@@ -17,11 +17,20 @@ xdm dm dm 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
 xmon mon mon 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
 
 * CLOCKS
-* ref swings to vdd and fb to vclk, each through 100 ohm with 30 ps edges.
+* ref from a kit buffer on its own supply through 50 ohm, fb from a copy of div6_tspc's output
+* stage, both sources with 30 ps edges, as in the pump bench.
+vbench vbench 0 {vdd}
 vref rs 0 pulse(0 {edges*vdd} 2n 30p 30p 1.97n 4n)
-rref rs ref 100
+rref rs refin 50
+xrefbuf ref refin vbench 0 sg13g2_buf_4
 vfb fs 0 pulse(0 {edges*vclk} {2n+dt} 30p 30p 1.97n 4n)
-rfb fs fb 100
+rfb fs fbin 50
+xfbpre fbn fbin vclk 0 sg13g2_inv_1
+xfbp fb fbn vclk vclk sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xfbc fb vclk fbx 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xfbn fbx fbn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+cw_fbcell fb 0 4f
+cw_counter fb 0 10f
 
 * DETECTOR, PUMP AND FILTER
 * Wired as in the macro: the detector's up drives the sink and its dn the source.

@@ -295,8 +295,10 @@ C {lab_pin.sym} 400 4640 0 0 {name=l156 lab=cal_hold}
 C {lab_pin.sym} 440 4610 0 1 {name=l157 lab=out}
 C {lab_pin.sym} 440 4640 0 1 {name=l158 lab=vdd}
 T {PMOS half, twice the NMOS, carries the top
-of the window; about 200 ohm for the pair,
-20 mV at the full pump current} 380 4685 0 0 0.15 0.15 {}
+of the window. The pair is 550 ohm at
+mid-window (750 ohm slow), which only a
+one-sided pulse sees; in lock it carries the
+difference of the two currents} 380 4685 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 4640 0 0 {name=MIcn l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 4610 0 1 {name=l159 lab=calb}
 C {lab_pin.sym} 820 4640 0 0 {name=l160 lab=cal_hold}

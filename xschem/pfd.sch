@@ -223,8 +223,8 @@ C {lab_pin.sym} 1280 2870 0 1 {name=l118 lab=dnb}
 C {lab_pin.sym} 1240 2840 0 0 {name=l119 lab=da}
 C {lab_pin.sym} 1280 2810 0 1 {name=l120 lab=vclk}
 C {lab_pin.sym} 1280 2840 0 1 {name=l121 lab=vclk}
-T {same as Mu2p, so the source and sink
-pulses end alike} 1220 2885 0 0 0.15 0.15 {}
+T {6 um as in Mu2p, a fast edge at the end
+of the source pulse} 1220 2885 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=Mdtn l=0.13e-6 w=1.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3090 0 1 {name=l122 lab=db}
 C {lab_pin.sym} -20 3120 0 0 {name=l123 lab=vclk}

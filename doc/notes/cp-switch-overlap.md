@@ -15,3 +15,5 @@ The second-stage gates are transistor-level and skewed: wide pull-down and narro
 ## Later
 
 The skewed drivers were removed to bring the cell to 40 transistors, and the detector now drives the switches directly (see cp-switch-drive). The switches of each pair cross at half swing again, so the dip on sn and sp is back at the ends of the window. The charge at zero error is given in cp-design.
+
+At 0.70 V in the loop's conditions the half-on interval at each turn-on left the pump sinking about 5 fC a cycle more than it sourced over the overlap, about half of the loop's -55 ps offset. The detector's main outputs now have 6 um pull-ups, and the rest is trimmed in the detector (see pfd-lock-offset).

@@ -1,14 +1,25 @@
 # Phase-frequency detector (pfd)
 
-The detector is two kit flops (sg13g2_dfrbp_1) on vclk with D tied high, one clocked by ref and one by fb. A NAND of the two Q outputs, followed by two inverters, drives both RESET_B pins. RESET_B is active low, so the NAND alone has the right polarity and the two inverters only add delay. Each Q output feeds a splitter that gives a true and a complementary output with matched delay. The true path is two inverters. The complement passes a transmission gate sized like the first inverter and then one inverter. The four outputs drive the pump's switch gates directly (6 um per output, plus 1.5 um of replica gate on dn and dnb).
+The detector is two kit flops (sg13g2_dfrbp_1) on vclk with D tied high, one clocked by ref and one by fb. A kit NAND of the two Q outputs, followed by two kit inverters, drives both RESET_B pins. RESET_B is active low, so the NAND alone has the right polarity and the inverters add the delay that keeps RESET_B low until the slower flop has cleared.
 
-The two inputs arrive at different levels. ref comes from outside the macro and swings to vdd, while fb comes from the divider and swings to vclk. Both enter the same first stage, whose pull-down is two NMOS in series: a 3 um switch driven by the input and a 0.4 um device with its gate on vclk. Once the input is past about 0.5 V the narrow device sets the current, so the extra 0.25 V of ref buys almost no lead (see pfd-input-skew). A kit inv_1 then drives each flop's clock.
+Each Q output is gated with RESET_B in a NAND of its own (ug, dg), so up and dn end when RESET_B falls. The flops themselves take another 460 ps at typical to clear, because with the clock still high the reset passes through the master latch, and the gate keeps that time out of the pulses (see pfd-reset-overlap).
+
+Each gated signal feeds a splitter with a true and a complementary output of matched delay. One output comes through a transmission gate and one inverter, the other through two inverters. The macro wires up and upb to the pump's sink pair and dn and dnb to its source pair, because the oscillator's gain is negative, so the sizes follow the switch each output drives:
+
+- up drives the sink switch and dnb the source switch. Both come from 6 um pull-ups, so the main switches turn on quickly and the two branches of a pair are partly off only briefly.
+- upb and dn drive the dummies, from 3 um pull-ups.
+
+The two inputs arrive at different levels and edges. ref comes from outside the macro at vdd from a kit buffer, and fb comes from div6_tspc at vclk with a rise of about 90 ps. The ref stage pulls down through a 3 um switch in series with a 0.4 um device whose gate is on vclk, so the extra 0.2 V of ref buys no lead (see pfd-input-skew). The fb stage is a plain inverter of 0.75 um NMOS and 0.9 um PMOS, which with the divider's slower edge reaches the flop in the same time as the ref path. A kit inv_1 then drives each flop's clock.
+
+## Trim
+
+The pull-ups of the two gating NANDs end the pulses, and their ratio sets where the loop locks. The up side has 1.8 um and the dn side 2.2 um, which centres the lock point over the tuning window at the three corners. The lock point moves by about 6 ps for 0.1 um, so these devices must be drawn as a matched pair.
 
 ## Reset and dead zone
 
-A kit flop resets in about 490 ps when its clock is still high, because the reset then travels through the master latch. RESET_B is held low for another 300 ps by the NAND and the two inverters, so the slower of the two flops has finished before it is released. The narrowest up and dn pulses are therefore about 780 ps wide at the typical corner. The pump needs about 100 ps to turn a switch fully on, so there is no dead zone: the charge per cycle is linear through zero (pump_char, note cp-design).
+In lock the sink and source switches are both on for 285 ps at typical (222 ps fast, 368 ps slow, bench pump). Shorter pulses lost the proportionality between width and charge, because the pump's switch nodes take about 250 ps to settle after turn-on (see pfd-reset-overlap). The net charge is linear from -20 to +20 ps with no dead zone, but its slope there is 1.2 to 1.5 times Icp (bench pump), against about 1.06 at 100 ps of error and 0.85 at 300 ps (hand runs at typical). We have not separated the cause. The gated nodes ug and dg are the slowest in the path, and their settling before RESET_B falls depends on the phase error, so they are the likely one. The loop model must take the slope near lock.
 
-With a 4 ns period an edge that arrives while RESET_B is still low is lost, and the characteristic wraps. With fb 2.2 ns late, an earlier setting of pfd_timing gave the right pulses at the typical and fast corners and lost the next ref edge at the slow corner, and a hand run at 2.5 ns lost it at the typical corner too. The detector is therefore linear for errors up to about 2 ns either way, and the bench now checks 1.5 ns.
+An edge that arrives while RESET_B is low is lost, so the characteristic wraps beyond about 2 ns of error either way. pfd_timing checks 1.5 ns.
 
 ## Ports
 
@@ -16,31 +27,40 @@ With a 4 ns period an edge that arrives while RESET_B is still low is lost, and 
 |---|---|---|
 | ref | in | CMOS on vdd, 250 MHz |
 | fb | in | CMOS on vclk, 250 MHz |
-| up, upb | out | CMOS on vclk, complementary |
-| dn, dnb | out | CMOS on vclk, complementary |
+| up, upb | out | CMOS on vclk, complementary, to the pump's sink switch and its dummy |
+| dn, dnb | out | CMOS on vclk, complementary, to the pump's source dummy and its switch |
 | vclk, vss | supply | 1.00 V, ground |
+
+## Devices
+
+The cell has 29 transistors and seven kit cells (two sg13g2_dfrbp_1, one sg13g2_nand2_1 and four sg13g2_inv_1), 109 transistors in all.
+
+| device | size (W/L, um) | role |
+|---|---|---|
+| Mri1n, Mri1c, Mri1p | 3/0.13, 0.4/0.13, 0.9/0.13 | ref input stage with its limiter |
+| Mfi1n, Mfi1p | 0.75/0.13, 0.9/0.13 | fb input stage |
+| Mgu1..4, Mgd1..4 | NMOS 2/0.13; PMOS 1.8/0.13 (up), 2.2/0.13 (dn) | gating NANDs |
+| Mutn, Mutp, Mu2n, Mu2p | 2, 3 (pass gate); 2, 6 | up through the pass gate |
+| Mu1n, Mu1p, Mu3n, Mu3p | 1, 2; 2, 3 | upb through two inverters |
+| Md1n, Md1p, Md3n, Md3p | 1.5, 3; 2, 6 | dnb through two inverters |
+| Mdtn, Mdtp, Md2n, Md2p | 1.5, 2 (pass gate); 2, 3 | dn through the pass gate |
 
 ## Results
 
-Schematic, bench pfd_timing: ref and fb from 100 ohm sources with 30 ps edges, vclk 0.95 V from a source, each output loaded with a copy of the pump's first gate (1 um NMOS, 1.5 um PMOS on vdd). Times are taken at half swing.
+Schematic, bench pfd_timing: ref from a kit buffer through 50 ohm, fb through a copy of div6_tspc's output stage, both sources with 30 ps edges and aligned, vclk 1.00 V, the outputs into the pump wired as in the macro. fb therefore reaches its pin about 44 ps after ref. Times are taken at half swing.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| ref edge to Q (ps) | 519 | 640 | 407 |
-| reset delay, later Q to RESET_B (ps) | 304 | 375 | 240 |
-| RESET_B to Q (ps) | 493 | 614 | 389 |
-| narrowest up pulse (ps) | 785 | 974 | 625 |
-| narrowest dn pulse (ps) | 777 | 967 | 617 |
-| dn lag behind up with aligned sources (ps) | 5.8 | 5.8 | 5.6 |
-| upb against up, rising and falling (ps) | 1.5, -0.9 | -3.6, -0.4 | 4.1, -0.8 |
-| dnb against dn, rising and falling (ps) | 0.8, -1.6 | -4.2, -1.4 | 3.4, -1.5 |
-| up and dn widths, fb 1.5 ns late (ps) | 2291, 747 | 2488, 931 | 2128, 595 |
-| up and dn widths, fb 1.5 ns early (ps) | 742, 2267 | 923, 2461 | 592, 2107 |
+| ref pin to qu (ps) | 449 | 558 | 351 |
+| input skew, fb pin to qd less ref pin to qu (ps) | 1.2 | -3.0 | 0.7 |
+| reset delay, later Q to RESET_B (ps) | 262 | 328 | 210 |
+| RESET_B to Q (ps) | 457 | 571 | 363 |
+| up width, ref 44 ps ahead (ps) | 401 | 483 | 319 |
+| dnb width, fb the later input (ps) | 267 | 341 | 209 |
+| overlap of up and dnb (ps) | 267 | 341 | 209 |
+| upb falling after up rising (ps) | 30 | 38 | 23 |
+| dnb falling after dn rising (ps) | 19 | 23 | 14 |
+| up and dn widths, fb 1.5 ns late (ps) | 1923, 279 | 2014, 352 | 1838, 216 |
+| up and dn widths, fb 1.5 ns early (ps) | 310, 1753 | 391, 1832 | 240, 1693 |
 
-The 5.8 ps lag of dn comes from the steeper 30 ps edge of the larger ref swing and depends on how the reference is driven, so it is not trimmed out.
-
-The wire loads in the cell cover its own routing only. The routes from the ref pin, from the divider and to the pump are counted in the macro netlist, and the pump bench adds the same estimates.
-
-The table above was measured with vclk at 0.95 V and each output loaded with a copy of the pump's former
-input inverter. The rail is now 1.00 V and the pump's switches load the outputs directly; pfd_timing has
-not been rerun with that load, which stands on the pending list.
+The results with the pump, in lock, are in cp-design.
