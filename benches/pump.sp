@@ -257,9 +257,10 @@ let q_p10_fc = qs[5]
 let q_p20_fc = qs[6]
 print q_m20_fc q_m10_fc q_m5_fc q_p5_fc q_p10_fc q_p20_fc deadzone_gain_min
 
-* RELEASE OF CAL_HOLD AT THE LOCK POINT
-* Parked from the operating point with the clocks running, released as a flop of the logic on
-* ref would release it, then 20 reference cycles.
+* PARKING AND RELEASE OF CAL_HOLD
+* The parked voltage is the worst of the operating point and five cycles of 1 ns pulses. The
+* release starts parked at the lock point with the clocks running, comes as a flop of the logic
+* on ref would release it, and is followed for 20 reference cycles.
 alterparam dt=$dtlock2
 alterparam cal=1
 reset
@@ -268,6 +269,24 @@ let vp = v(vtune)
 let po = (v(vtune) - v(vref)) * 1e3
 set po = "$&po"
 alterparam vpark=$&vp
+
+* Parked through five cycles of 1 ns pulses either way, as in a band search step far from lock
+foreach d 1n -1n
+  alterparam dt=$d
+  reset
+  tran 4p 26n 0 10p
+  let vpe = 1e3
+  meas tran vpe find v(vtune) at=25.8n > /dev/null
+  if vpe = 1e3
+    echo "pump: no parked vtune with $d pulses"
+    quit 1
+  end
+  let pd = (vpe - v(vref)[0]) * 1e3
+  if abs(pd) > abs($po)
+    set po = "$&pd"
+  end
+end
+alterparam dt=$dtlock2
 alterparam trel=9.15n
 reset
 tran 4p 88n 0 10p

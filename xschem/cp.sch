@@ -311,15 +311,26 @@ C {lab_pin.sym} 1240 4640 0 0 {name=l164 lab=cal_hold}
 C {lab_pin.sym} 1280 4610 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1280 4640 0 1 {name=l166 lab=vdd}
 T {minimum, cal_hold is static} 1220 4685 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4920 0 0 {name=MKs l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4920 0 0 {name=MKs l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4950 0 1 {name=l185 lab=sw}
 C {lab_pin.sym} -20 4920 0 0 {name=l186 lab=calb}
 C {lab_pin.sym} 20 4890 0 1 {name=l187 lab=dum}
 C {lab_pin.sym} 20 4920 0 1 {name=l188 lab=vdd}
 T {ties the switch node to dum while parked,
-so the pulses that still arrive move
-charge between dum and itself and sw
-meets out at dum's voltage on release} -40 4965 0 0 0.15 0.15 {}
+so the pulses that still arrive only move
+charge between sw and dum, and sw meets
+out at dum's voltage on release. 8 um
+carries a source pulse, when sw is above
+dum} -40 4965 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4920 0 0 {name=MKsn l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4890 0 1 {name=l190 lab=sw}
+C {lab_pin.sym} 400 4920 0 0 {name=l191 lab=cal_hold}
+C {lab_pin.sym} 440 4950 0 1 {name=l192 lab=dum}
+C {lab_pin.sym} 440 4920 0 1 {name=l193 lab=vss}
+T {NMOS half of the tie, for a sink pulse:
+with MKs alone a 1 ns sink pulse pulled sw
+to 10 mV and moved out by 30 mV in five
+cycles} 380 4965 0 0 0.15 0.15 {}
 T {WIRING} 0 5060 0 0 0.25 0.25 {}
 C {parax_cap.sym} 0 5120 0 0 {name=Cw1 gnd=vss value=3f m=1}
 C {lab_pin.sym} 0 5110 0 0 {name=l167 lab=out}

@@ -4,7 +4,7 @@ The pump steers two fixed currents. A PMOS source (MPs, twelve 10/1 um units, 20
 
 The drains of the two main switches meet at node sw, which reaches out through a pass gate that opens only while cal_hold parks the filter (see Parking).
 
-The cell has 41 transistors, three cap_cmim and no resistors. An earlier version had 83 transistors, most of them in two amplifiers with four mirrors each and in a two-gate driver for every switch.
+The cell has 42 transistors, three cap_cmim and no resistors. An earlier version had 83 transistors, most of them in two amplifiers with four mirrors each and in a two-gate driver for every switch.
 
 up means "source current into out" and dn means "sink current from out". The macro wires the detector to the pump with the sign that the oscillator needs.
 
@@ -29,7 +29,7 @@ The sinks take their gate straight from the ibias diode (MN0). The gate line car
 
 The mirrors and both amplifiers keep running while parked, so pg and the sink gate stay at their running values and nothing has to recover on release (see cp-parking-release). cal_hold high does three things:
 
-- The output pass gate (MTn, MTp) opens, so the switches no longer reach out, and MKs ties sw to dum. Pulses that still arrive only move charge between sw and dum.
+- The output pass gate (MTn, MTp) opens, so the switches no longer reach out, and a second pass gate (MKs, MKsn) ties sw to dum. Pulses that still arrive only move charge between sw and dum.
 - MKd ties out to dum. dum equals out in normal operation, so this device leaks nothing when it is off.
 - The follower's input moves from out to vref (MXn and MXp off, MXr on), so the follower drives the filter to vref through MKd, with both of its halves running.
 
@@ -47,7 +47,7 @@ The mirrors and both amplifiers keep running while parked, so pg and the sink ga
 | A1 | NMOS pair 12/0.5, tail 12/1, PMOS mirror 12/0.5, PMOS pair 24/0.5, tail 18/1, NMOS mirror 6/0.5 | dummy follower, 30 uA a half |
 | MXn, MXp, MXr | 1/0.13 | follower input, out or vref |
 | MTn, MTp | 10/0.13, 20/0.13 | output pass gate, sw to out, open while parked |
-| MKs | 4/0.13 | ties sw to dum while parked |
+| MKs, MKsn | 8/0.13 each | tie sw to dum while parked |
 | MKd | 8/0.13 | ties out to dum while parked |
 | MIcn, MIcp | 0.5/0.13, 1/0.13 | cal_hold inverter |
 | Cc, Cd, Cg | 1 pF, 6 pF, 2 pF (cap_cmim) | matching loop, dum, sink gate line |
@@ -78,7 +78,7 @@ Schematic, bench cp_dc: the pump alone with static inputs at vclk levels (1.00 V
 | mismatch at 0.3 V (%) | 0.39 | 0.29 | 1.10 |
 | mismatch at 0.6 V (%) | 0.05 | 0.03 | 0.07 |
 | mismatch at vdd - 0.3 V (%) | -0.36 | -1.65 | -0.14 |
-| leakage from out at 0.3, 0.6, vdd - 0.3 V (nA) | 0.09, 0.00, -0.11 | 4.95, 3.24, 1.99 | 0.32, 0.01, -0.36 |
+| leakage from out at 0.3, 0.6, vdd - 0.3 V (nA) | 0.10, 0.00, -0.12 | 5.28, 3.45, 2.11 | 0.33, 0.01, -0.36 |
 | x less out, largest (mV) | 10.8 | 13.8 | 26.4 |
 | dum less out, largest (mV) | 10.3 | 14.3 | 11.9 |
 | vdd current, with the 50 uA reference (uA) | 352 | 346 | 363 |
@@ -92,13 +92,13 @@ Schematic, bench cp_loops:
 | figure | typical | slow | fast |
 |---|---|---|---|
 | dummy follower, peaking out to dum (dB) | 0.45 | 0.19 | 0.65 |
-| dummy follower, bandwidth (MHz) | 26 | 17 | 36 |
+| dummy follower, bandwidth (MHz) | 26 | 17 | 35 |
 | matching loop, out to x bandwidth (MHz) | 18 | 12 | 26 |
 | matching loop, largest gain (dB) | -0.10 | -0.13 | -0.10 |
-| parking into the filter, gain at 1 kHz (dB) | -0.33 | -0.41 | -0.32 |
-| capacitance of out (fF) | 196 | 220 | 191 |
+| parking into the filter, gain at 1 kHz (dB) | -0.32 | -0.41 | -0.31 |
+| capacitance of out (fF) | 206 | 230 | 200 |
 
-The pass gate's junctions add about 80 fF to out, so vtune now sees about 0.87 pF at typical against the 0.7 pF that the filter was sized for.
+The two pass gates' junctions on sw add about 90 fF to out, so vtune now sees about 0.88 pF at typical against the 0.7 pF that the filter was sized for.
 
 ## Results with the detector
 
@@ -106,15 +106,15 @@ Schematic, bench pump: the detector and the pump wired as in the macro, with the
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock point at 0.3, 0.5, 0.6, 0.7 V (ps) | 5.8, 8.2, 7.1, 5.2 | 10.9, 10.2, 7.1, 2.7 | 7.6, 9.4, 8.9, 7.6 |
-| lock point at vdd - 0.3 V (ps) | -3.2 | -11.2 | 2.3 |
+| lock point at 0.3, 0.5, 0.6, 0.7 V (ps) | 5.7, 8.2, 7.1, 5.3 | 10.9, 10.2, 7.2, 2.8 | 7.6, 9.5, 8.9, 7.6 |
+| lock point at vdd - 0.3 V (ps) | -3.1 | -11.1 | 2.1 |
 | overlap of the main switch gates in lock (ps) | 285 | 368 | 222 |
-| slope near lock over Icp, +-20 ps, least | 1.38 | 1.23 | 1.46 |
-| vtune fundamental, largest over the window (mV) | 0.40 | 0.42 | 0.30 |
-| reference spur, worst point (dBc) | -77.2 | -76.4 | -80.0 |
-| vtune less vref, parked (mV) | -1.7 | -3.3 | -0.4 |
-| largest net charge in one cycle after release (fC) | 1.13 | 1.30 | 1.45 |
-| net charge over the 20 cycles after release (fC) | 1.86 | 2.12 | 2.02 |
+| slope near lock over Icp, +-20 ps, least | 1.37 | 1.23 | 1.45 |
+| vtune fundamental, largest over the window (mV) | 0.40 | 0.42 | 0.29 |
+| reference spur, worst point (dBc) | -77.2 | -76.5 | -80.1 |
+| vtune less vref, parked, worst with 1 ns pulses (mV) | -3.3 | -8.4 | -1.2 |
+| largest net charge in one cycle after release (fC) | 0.38 | 1.05 | 0.58 |
+| net charge over the 20 cycles after release (fC) | 0.90 | 1.75 | 0.94 |
 
 The net charge is linear from -20 to +20 ps at every corner with no dead zone. The slope near lock is above Icp (see pfd-design), and the loop model must use it.
 

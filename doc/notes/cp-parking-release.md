@@ -13,13 +13,15 @@ Parking stopped the mirrors instead of the switches. MKz grounded the sink gate 
 The mirrors now run all the time and the output is isolated instead:
 
 - The drains of the two main switches meet at their own node, sw, which reaches out through a pass gate (MTn 10 um, MTp 20 um). cal_hold opens it. The pair is about 550 ohm at mid-window at typical and 750 ohm at slow, but in lock it carries only the difference of the two currents (see cp-design).
-- While parked, MKs (4 um) ties sw to dum, so the pulses that still arrive only move charge between the two halves of the steering pair, and sw meets out at dum's voltage on release.
+- While parked, a pass gate of its own (MKs and MKsn, 8 um each) ties sw to dum, so the pulses that still arrive only move charge between sw and dum, and sw meets out at dum's voltage on release.
 - MKd ties out to dum as before, and the follower drives dum to vref. Both of its halves now run while parked.
 - ng is ibias itself. MKg and MKz are gone, and Cg (2 pF) stays on the sink gate line.
 
-The cell has 41 transistors, one more than before.
+The cell has 42 transistors, two more than before.
 
-MKd was 16 um, sized for settling when the follower ran on one half. At 16 um the release itself put 5.1 fC into vtune in the release cycle at typical, most of it from MKd's channel and overlap charge as calb rises. We tried 4, 8 and 16 um (pump bench at typical, and the parking run below at slow):
+The tie was first a single 4 um PMOS. With fb 1 ns late for five cycles while parked (pump_char's parking drift case), each sink pulse pulled sw to 10 mV through it, the sink then starved while the source still fed dum, and out rose by 30 mV at typical. The NMOS half carries the sink pulses, and with both halves at 8 um out moves by at most 0.9 mV over five cycles of 1 ns sink pulses and 2.9 mV for source pulses at slow, settling back over the next ten (hand runs of the pump bench's netlist).
+
+MKd was 16 um, sized for settling when the follower ran on one half. At 16 um the release itself put 5.1 fC into vtune in the release cycle at typical, most of it from MKd's channel and overlap charge as calb rises. We tried 4, 8 and 16 um with the first, single-PMOS tie (pump bench at typical, and the parking run below at slow):
 
 | MKd | charge in the release cycle, typical (fC) | settling to 10 mV from 0.3 V, slow (us) |
 |---|---|---|
@@ -31,12 +33,12 @@ The cell keeps 8 um. The settling figures come from hand runs of the pump bench'
 
 ## Results
 
-Schematic, bench pump. The release comes 150 ps after a reference edge, as from a flop of the logic on ref, with the phase error at the lock point at vref. The parked voltage is the operating point with cal_hold high.
+Schematic, bench pump. The parked voltage is the worst of the operating point and the end of five cycles of 1 ns pulses either way. The release comes 150 ps after a reference edge, as from a flop of the logic on ref, with the phase error at the lock point at vref.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| vtune less vref, parked (mV) | -1.7 | -3.3 | -0.4 |
-| largest net charge in one cycle after release (fC) | 1.13 | 1.30 | 1.45 |
-| net charge over the 20 cycles after release (fC) | 1.86 | 2.12 | 2.02 |
+| vtune less vref, parked, worst case (mV) | -3.3 | -8.4 | -1.2 |
+| largest net charge in one cycle after release (fC) | 0.38 | 1.05 | 0.58 |
+| net charge over the 20 cycles after release (fC) | 0.90 | 1.75 | 0.94 |
 
-The largest charge is the release cycle itself. 4 fC, the project's bound, is what the pump delivers for a 20 ps phase error in one cycle.
+The largest charge is the release cycle itself. 4 fC, the project's bound, is what the pump delivers for a 20 ps phase error in one cycle. At the slow corner the parked voltage is closest to its 10 mV bound, mostly while 1 ns source pulses run. A 16 um tie brought it to -6.4 mV but raised the release charge to 3.4 fC (hand run at slow), so the tie stays at 8 um.

@@ -16,4 +16,4 @@ At the fast corner the same change settles within 1.5 us but leaves a static off
 
 ## Later
 
-The mirrors and both halves of the follower now run while parked (see cp-parking-release), and MKd is 8 um. The parked voltage at the operating point is -1.7, -3.3 and -0.4 mV from vref at the typical, slow and fast corners (bench pump, schematic). From 0.3 V with the clocks stopped, out settles within 10 mV of its end value in 2.3 us at the slow corner (hand run of the pump bench's netlist).
+The mirrors and both halves of the follower now run while parked (see cp-parking-release), and MKd is 8 um. The parked voltage is at worst -3.3, -8.4 and -1.2 mV from vref at the typical, slow and fast corners, taking the operating point and five cycles of 1 ns pulses either way (bench pump, schematic). From 0.3 V with the clocks stopped, out settles within 10 mV of its end value in 2.3 us at the slow corner (hand run of the pump bench's netlist).

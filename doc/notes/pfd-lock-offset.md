@@ -32,7 +32,7 @@ Phase error at zero net charge at 0.3 V and at the top of the window (bench pump
 | dummies slowed for make-before-break, 1 um main drivers | +21.2, +0.4 | +36.8, +1.8 |
 | fast balanced drivers (2 um NMOS, 3 um PMOS) on all four outputs | +41.0, +31.6 | +58.7, +34.3 |
 | main drivers with weak 1 um NMOS and 3 um PMOS | +9.6, -1.6 | +12.9, -19.2 |
-| main drivers with 6 um PMOS, gating pull-ups 1.8 and 2.2 um (kept) | +5.8, -3.2 | +10.9, -11.2 |
+| main drivers with 6 um PMOS, gating pull-ups 1.8 and 2.2 um (kept) | +5.7, -3.1 | +10.9, -11.1 |
 
 ## Results
 
@@ -40,8 +40,8 @@ Schematic, bench pump: phase error at zero net charge per cycle, fb against ref 
 
 | vtune | typical (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| 0.3 V | 5.8 | 10.9 | 7.6 |
-| 0.5 V | 8.2 | 10.2 | 9.4 |
-| 0.6 V | 7.1 | 7.1 | 8.9 |
-| 0.7 V | 5.2 | 2.7 | 7.6 |
-| vdd - 0.3 V | -3.2 | -11.2 | 2.3 |
+| 0.3 V | 5.7 | 10.9 | 7.6 |
+| 0.5 V | 8.2 | 10.2 | 9.5 |
+| 0.6 V | 7.1 | 7.2 | 8.9 |
+| 0.7 V | 5.3 | 2.8 | 7.6 |
+| vdd - 0.3 V | -3.1 | -11.1 | 2.1 |
