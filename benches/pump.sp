@@ -31,13 +31,15 @@ xrefbuf ref refin vbench 0 sg13g2_buf_4
 cw_ref ref 0 30f
 
 * FEEDBACK
-* A copy of div6_tspc's output stage (PMOS 4 um, NMOS 2 um under a 2 um clock device that is on
-* at the rising edge), its gate from a kit inv_1. fb rises in 87, 112 and 67 ps (20 to 80 %) at
-* the three corners, as div6_tspc does, into the detector, 15 fF of route and 10 fF of counter input.
+* A copy of div6_tspc's output stage (PMOS 4 um under the 16 um reset cut, NMOS 2 um under a 2 um
+* clock device that is on at the rising edge), its gate from a kit inv_1, into the detector, 15 fF
+* of route and 10 fF of counter input. fb rises in about 111, 143 and 83 ps (20 to 80 %) at the three
+* corners, as div6_tspc does in div_tspc.
 vfbsrc fbsrc 0 pulse(0 1.0 {1n + dt} 30p 30p {2n - 30p} 4n)
 rfbsrc fbsrc fbin 50
 xfbpre fbn fbin vclk 0 sg13g2_inv_1
-xfbp fb fbn vclk vclk sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xfbr fbxp 0 vclk vclk sg13_lv_pmos w=16u l=0.13u ng=1 m=1
+xfbp fb fbn fbxp vclk sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xfbc fb vclk fbx 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xfbn fbx fbn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 cw_fbcell fb 0 4f
