@@ -15,7 +15,8 @@ cw_ref ref 0 30f
 vfb fs 0 pulse(0 {vclk} {3n+dt} 30p 30p 1.97n 4n)
 rfb fs fbin 50
 xfbpre fbn fbin vclk 0 sg13g2_inv_1
-xfbp fb fbn vclk vclk sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xfbr fbxp 0 vclk vclk sg13_lv_pmos w=16u l=0.13u ng=1 m=1
+xfbp fb fbn fbxp vclk sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xfbc fb vclk fbx 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xfbn fbx fbn 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 cw_fbcell fb 0 4f

@@ -92,16 +92,16 @@ set the shortest pulse that the pump
 follows linearly (about 280 ps overlap)} -40 885 0 0 0.15 0.15 {}
 T {PULSE GATING} 0 1260 0 0 0.25 0.25 {}
 T {up and dn end when RESET_B falls, not when the flops have reset (about 500 ps later).} 0 1230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Mgu1 l=0.13e-6 w=1.8e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Mgu1 l=0.13e-6 w=1.9e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 1 {name=l42 lab=ug}
 C {lab_pin.sym} -20 1320 0 0 {name=l43 lab=qu}
 C {lab_pin.sym} 20 1290 0 1 {name=l44 lab=vclk}
 C {lab_pin.sym} 20 1320 0 1 {name=l45 lab=vclk}
-T {pull-ups end the pulses; 1.8 um here
+T {pull-ups end the pulses; 1.9 um here
 against 2.2 um on the dn side centres
 the lock point over the window, about
 6 ps per 0.1 um} -40 1365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1320 0 0 {name=Mgu2 l=0.13e-6 w=1.8e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1320 0 0 {name=Mgu2 l=0.13e-6 w=1.9e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1350 0 1 {name=l46 lab=ug}
 C {lab_pin.sym} 400 1320 0 0 {name=l47 lab=rstb}
 C {lab_pin.sym} 440 1290 0 1 {name=l48 lab=vclk}

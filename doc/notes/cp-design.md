@@ -102,19 +102,19 @@ The two pass gates' junctions on sw add about 90 fF to out, so vtune now sees ab
 
 ## Results with the detector
 
-Schematic, bench pump: the detector and the pump wired as in the macro, with the filter and 0.35 pF for the tank core on vtune. ref comes from a kit sg13g2_buf_4 on its own supply through 50 ohm, fb from a copy of div6_tspc's output stage, vclk from 1.00 V behind 5 ohm with vreg's 83 pF, and ibias from a 50 uA source with 2 Mohm beside it. Each window point starts C1 at its voltage and finds, in three short runs, the phase error (fb less ref at the detector's pins) at which the net charge per cycle is zero. The spur uses the tune bench's Kvco at mid-window in the middle band.
+Schematic, bench pump: the detector and the pump wired as in the macro, with the filter and 0.35 pF for the tank core on vtune. ref comes from a kit sg13g2_buf_4 on its own supply through 50 ohm, fb from a copy of div6_tspc's output stage with its reset cut (rising in about 111, 143 and 83 ps), vclk from 1.00 V behind 5 ohm with vreg's 83 pF, and ibias from a 50 uA source with 2 Mohm beside it. Each window point starts C1 at its voltage and finds, in three short runs, the phase error (fb less ref at the detector's pins) at which the net charge per cycle is zero. The spur uses the tune bench's Kvco at mid-window in the middle band.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock point at 0.3, 0.5, 0.6, 0.7 V (ps) | 5.7, 8.2, 7.1, 5.3 | 10.9, 10.2, 7.2, 2.8 | 7.6, 9.5, 8.9, 7.6 |
-| lock point at vdd - 0.3 V (ps) | -3.1 | -11.1 | 2.1 |
-| overlap of the main switch gates in lock (ps) | 285 | 368 | 222 |
-| slope near lock over Icp, +-20 ps, least | 1.37 | 1.23 | 1.45 |
-| vtune fundamental, largest over the window (mV) | 0.40 | 0.42 | 0.29 |
-| reference spur, worst point (dBc) | -77.2 | -76.5 | -80.1 |
+| lock point at 0.3, 0.5, 0.6, 0.7 V (ps) | 2.8, 5.1, 4.0, 2.2 | 7.9, 6.9, 3.9, -0.4 | 5.6, 7.3, 6.6, 5.3 |
+| lock point at vdd - 0.3 V (ps) | -6.1 | -13.9 | -0.4 |
+| overlap of the main switch gates in lock (ps) | 284 | 365 | 221 |
+| slope near lock over Icp, +-20 ps, least | 1.36 | 1.24 | 1.46 |
+| vtune fundamental, largest over the window (mV) | 0.29 | 0.23 | 0.23 |
+| reference spur, worst point (dBc) | -80.0 | -81.6 | -82.4 |
 | vtune less vref, parked, worst with 1 ns pulses (mV) | -3.3 | -8.4 | -1.2 |
-| largest net charge in one cycle after release (fC) | 0.38 | 1.05 | 0.58 |
-| net charge over the 20 cycles after release (fC) | 0.90 | 1.75 | 0.94 |
+| largest net charge in one cycle after release (fC) | 0.36 | 1.06 | 0.54 |
+| net charge over the 20 cycles after release (fC) | 0.91 | 1.83 | 0.80 |
 
 The net charge is linear from -20 to +20 ps at every corner with no dead zone. The slope near lock is above Icp (see pfd-design), and the loop model must use it.
 

@@ -13,7 +13,7 @@ The two inputs arrive at different levels and edges. ref comes from outside the 
 
 ## Trim
 
-The pull-ups of the two gating NANDs end the pulses, and their ratio sets where the loop locks. The up side has 1.8 um and the dn side 2.2 um, which centres the lock point over the tuning window at the three corners. The lock point moves by about 6 ps for 0.1 um, so these devices must be drawn as a matched pair.
+The pull-ups of the two gating NANDs end the pulses, and their ratio sets where the loop locks. The up side has 1.9 um and the dn side 2.2 um, which centres the lock point over the tuning window at the three corners. The lock point moves by about 6 ps for 0.1 um, so these devices must be drawn as a matched pair.
 
 ## Reset and dead zone
 
@@ -39,7 +39,7 @@ The cell has 29 transistors and seven kit cells (two sg13g2_dfrbp_1, one sg13g2_
 |---|---|---|
 | Mri1n, Mri1c, Mri1p | 3/0.13, 0.4/0.13, 0.9/0.13 | ref input stage with its limiter |
 | Mfi1n, Mfi1p | 0.75/0.13, 0.9/0.13 | fb input stage |
-| Mgu1..4, Mgd1..4 | NMOS 2/0.13; PMOS 1.8/0.13 (up), 2.2/0.13 (dn) | gating NANDs |
+| Mgu1..4, Mgd1..4 | NMOS 2/0.13; PMOS 1.9/0.13 (up), 2.2/0.13 (dn) | gating NANDs |
 | Mutn, Mutp, Mu2n, Mu2p | 2, 3 (pass gate); 2, 6 | up through the pass gate |
 | Mu1n, Mu1p, Mu3n, Mu3p | 1, 2; 2, 3 | upb through two inverters |
 | Md1n, Md1p, Md3n, Md3p | 1.5, 3; 2, 6 | dnb through two inverters |
@@ -47,20 +47,20 @@ The cell has 29 transistors and seven kit cells (two sg13g2_dfrbp_1, one sg13g2_
 
 ## Results
 
-Schematic, bench pfd_timing: ref from a kit buffer through 50 ohm, fb through a copy of div6_tspc's output stage, both sources with 30 ps edges and aligned, vclk 1.00 V, the outputs into the pump wired as in the macro. fb therefore reaches its pin about 44 ps after ref. Times are taken at half swing.
+Schematic, bench pfd_timing: ref from a kit buffer through 50 ohm, fb through a copy of div6_tspc's output stage with its reset cut, both sources with 30 ps edges and aligned, vclk 1.00 V, the outputs into the pump wired as in the macro. fb therefore reaches its pin about 44 ps after ref. Times are taken at half swing.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| ref pin to qu (ps) | 449 | 558 | 351 |
-| input skew, fb pin to qd less ref pin to qu (ps) | 1.2 | -3.0 | 0.7 |
-| reset delay, later Q to RESET_B (ps) | 262 | 328 | 210 |
-| RESET_B to Q (ps) | 457 | 571 | 363 |
-| up width, ref 44 ps ahead (ps) | 401 | 483 | 319 |
-| dnb width, fb the later input (ps) | 267 | 341 | 209 |
-| overlap of up and dnb (ps) | 267 | 341 | 209 |
+| ref pin to qu (ps) | 449 | 559 | 351 |
+| input skew, fb pin to qd less ref pin to qu (ps) | 8.7 | 5.7 | 6.4 |
+| reset delay, later Q to RESET_B (ps) | 260 | 325 | 209 |
+| RESET_B to Q (ps) | 458 | 572 | 364 |
+| up width, ref 44 ps ahead (ps) | 421 | 506 | 334 |
+| dnb width, fb the later input (ps) | 265 | 338 | 208 |
+| overlap of up and dnb (ps) | 265 | 338 | 208 |
 | upb falling after up rising (ps) | 30 | 38 | 23 |
 | dnb falling after dn rising (ps) | 19 | 23 | 14 |
-| up and dn widths, fb 1.5 ns late (ps) | 1923, 279 | 2014, 352 | 1838, 216 |
-| up and dn widths, fb 1.5 ns early (ps) | 310, 1753 | 391, 1832 | 240, 1693 |
+| up and dn widths, fb 1.5 ns late (ps) | 1937, 280 | 2030, 354 | 1847, 217 |
+| up and dn widths, fb 1.5 ns early (ps) | 303, 1732 | 383, 1807 | 235, 1678 |
 
 The results with the pump, in lock, are in cp-design.

@@ -19,7 +19,7 @@ pump_char wired the detector's up output to the pump's source, the opposite of t
 - The fb input stage is a plain inverter (0.75 um NMOS, 0.9 um PMOS) sized for the divider's edge. From pin to flop output the two paths now differ by 1.2 ps at typical, -3.0 ps at slow and 0.7 ps at fast (pfd_timing, schematic).
 - The pulses are gated by RESET_B (see the note on the reset overlap), so the overlap is 285 ps instead of 650 to 820 ps at typical.
 - The main switch gates (up for the sink, dnb for the source) are driven with 6 um pull-ups, which shortens the half-on interval at turn-on.
-- The pull-ups of the two gating NANDs set the end of each pulse and trim the lock point: 1.8 um on the up side against 2.2 um on the dn side. The trim moves the lock point by about 6 ps for 0.1 um.
+- The pull-ups of the two gating NANDs set the end of each pulse and trim the lock point: 1.9 um on the up side against 2.2 um on the dn side. The trim moves the lock point by about 6 ps for 0.1 um.
 
 Driven by ideal complementary sources (30 ps edges, 300 ps pulses, equal timing on both pairs), the pump alone delivers a net charge worth +3.0, -0.2 and -4.4 ps of Icp at 0.3, 0.6 and 0.9 V at typical, and +2.6, -1.3 and -9.2 ps at 0.3, 0.6 and 0.84 V at slow (hand runs). At the slow corner near the top of the window the follower holds dum about 16 mV below out, so every transfer between the two branches moves charge, and this sets most of what remains at the window's top.
 
@@ -40,8 +40,16 @@ Schematic, bench pump: phase error at zero net charge per cycle, fb against ref 
 
 | vtune | typical (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| 0.3 V | 5.7 | 10.9 | 7.6 |
-| 0.5 V | 8.2 | 10.2 | 9.5 |
-| 0.6 V | 7.1 | 7.2 | 8.9 |
-| 0.7 V | 5.3 | 2.8 | 7.6 |
-| vdd - 0.3 V | -3.1 | -11.1 | 2.1 |
+| 0.3 V | 2.8 | 7.9 | 5.6 |
+| 0.5 V | 5.1 | 6.9 | 7.3 |
+| 0.6 V | 4.0 | 3.9 | 6.6 |
+| 0.7 V | 2.2 | -0.4 | 5.3 |
+| vdd - 0.3 V | -6.1 | -13.9 | -0.4 |
+
+## Later
+
+The reset cut in div6_tspc's output stage (see the note on the fb edge in reset) slowed fb's edge by
+about 25 ps, and with the pump bench's copy of that stage updated the lock point moved by about -9 ps
+(typical -2.9 to -11.6 ps, slow 0.8 to -21.2 ps over the window). The up side's gating pull-ups went
+from 1.8 to 1.9 um, which gives the table above. 1.7 um moved it the other way (typical -6.0 to
+-17.5 ps, slow -6.6 to -29.1 ps).
