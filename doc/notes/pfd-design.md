@@ -47,7 +47,7 @@ The cell has 29 transistors and seven kit cells (two sg13g2_dfrbp_1, one sg13g2_
 
 ## Results
 
-Schematic, bench pfd_timing: ref from a kit buffer through 50 ohm, fb through a copy of div6_tspc's output stage with its reset cut, both sources with 30 ps edges and aligned, vclk 1.00 V, the outputs into the pump wired as in the macro. fb therefore reaches its pin about 44 ps after ref. Times are taken at half swing.
+Schematic, bench pfd_timing: ref from a kit buffer through 50 ohm, fb through a copy of div6_tspc's output stage with its reset cut, both sources with 30 ps edges and aligned, vclk 1.00 V, the outputs into the pump wired as in the macro. fb therefore reaches its pin later than ref by the delay of that stage. Times are taken at half swing.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -55,7 +55,7 @@ Schematic, bench pfd_timing: ref from a kit buffer through 50 ohm, fb through a 
 | input skew, fb pin to qd less ref pin to qu (ps) | 8.7 | 5.7 | 6.4 |
 | reset delay, later Q to RESET_B (ps) | 260 | 325 | 209 |
 | RESET_B to Q (ps) | 458 | 572 | 364 |
-| up width, ref 44 ps ahead (ps) | 421 | 506 | 334 |
+| up width, ref ahead by the fb stage delay (ps) | 421 | 506 | 334 |
 | dnb width, fb the later input (ps) | 265 | 338 | 208 |
 | overlap of up and dnb (ps) | 265 | 338 | 208 |
 | upb falling after up rising (ps) | 30 | 38 | 23 |
