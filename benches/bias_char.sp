@@ -131,20 +131,26 @@ meas dc compliance_v when icomp=lim fall=last
 meas dc i_at_0p7 find icomp at=0.7
 
 * SUPPLY SENSITIVITY
-dc vdda 1.14 1.26 0.06
-meas dc vr_lo find v(vrefa) at=1.14
-meas dc vr_hi find v(vrefa) at=1.26
-meas dc vv_lo find v(vbvara) at=1.14
-meas dc vv_hi find v(vbvara) at=1.26
-meas dc vb_lo find v(vbcma) at=1.14
-meas dc vb_hi find v(vbcma) at=1.26
-meas dc ib_lo find i(vcp) at=1.14
-meas dc ib_hi find i(vcp) at=1.26
-let vref_line_mv_per_v = (vr_hi - vr_lo)/0.12*1e3
-let vbvar_line_mv_per_v = (vv_hi - vv_lo)/0.12*1e3
-let vbcm_line_mv_per_v = (vb_hi - vb_lo)/0.12*1e3
-let ib_line_pct_per_v = 100*(ib_hi - ib_lo)/0.12/$inom*1e6
-print vref_line_mv_per_v vbvar_line_mv_per_v vbcm_line_mv_per_v ib_line_pct_per_v
+* Slope of every output over the corner's vdd +-30 mV, en tied to vdd
+let vstep_lo = $vsup - 0.03
+let vstep_hi = $vsup + 0.03
+set vstep_lo = "$&vstep_lo"
+set vstep_hi = "$&vstep_hi"
+dc vdda $vstep_lo $vstep_hi 0.03
+let ib_feed_line_pct_per_v = 100*(i(vf)[2] - i(vf)[0])/0.06/i(vf)[1]
+let ib_bufi_line_pct_per_v = 100*(i(vbi)[2] - i(vbi)[0])/0.06/i(vbi)[1]
+let ib_bufq_line_pct_per_v = 100*(i(vbq)[2] - i(vbq)[0])/0.06/i(vbq)[1]
+let ib_div1_line_pct_per_v = 100*(i(vd1)[2] - i(vd1)[0])/0.06/i(vd1)[1]
+let ib_div2_line_pct_per_v = 100*(i(vd2)[2] - i(vd2)[0])/0.06/i(vd2)[1]
+let ib_dummy_line_pct_per_v = 100*(i(vdm)[2] - i(vdm)[0])/0.06/i(vdm)[1]
+let ib_cp_line_pct_per_v = 100*(i(vcp)[2] - i(vcp)[0])/0.06/i(vcp)[1]
+let ib_mon_line_pct_per_v = 100*(i(vmon)[2] - i(vmon)[0])/0.06/i(vmon)[1]
+let vref_line_mv_per_v = (v(vrefa)[2] - v(vrefa)[0])/0.06*1e3
+let vbvar_line_mv_per_v = (v(vbvara)[2] - v(vbvara)[0])/0.06*1e3
+let vbcm_line_mv_per_v = (v(vbcma)[2] - v(vbcma)[0])/0.06*1e3
+print ib_feed_line_pct_per_v ib_bufi_line_pct_per_v ib_bufq_line_pct_per_v ib_div1_line_pct_per_v
+print ib_div2_line_pct_per_v ib_dummy_line_pct_per_v ib_cp_line_pct_per_v ib_mon_line_pct_per_v
+print vref_line_mv_per_v vbvar_line_mv_per_v vbcm_line_mv_per_v
 
 * START-UP AND RIPPLE
 tran 1n 2.2u

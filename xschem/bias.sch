@@ -76,8 +76,7 @@ vdd through pd} 800 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1260 560 0 0 {name=R1 w=1e-6 l=6.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 530 0 0 {name=l33 lab=rs}
 C {lab_pin.sym} 1260 590 0 0 {name=l34 lab=rs2}
-T {rppd part, 1.8 kohm; 6.9 um long for
-50 uA with nbc from the uncascoded MPn} 1220 605 0 0 0.15 0.15 {}
+T {rppd part, 1.8 kohm} 1220 605 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} 0 840 0 0 {name=R2 w=0.5e-6 l=145e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 810 0 0 {name=l35 lab=rs2}
 C {lab_pin.sym} 0 870 0 0 {name=l36 lab=vss}
@@ -112,34 +111,42 @@ C {lab_pin.sym} 20 1120 0 1 {name=l52 lab=vdd}
 T {same as MC1} -40 1165 0 0 0.15 0.15 {}
 T {CASCODE BIAS} 0 1540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPn l=1e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1630 0 1 {name=l53 lab=nbc}
+C {lab_pin.sym} 20 1630 0 1 {name=l53 lab=c_n}
 C {lab_pin.sym} -20 1600 0 0 {name=l54 lab=pd}
 C {lab_pin.sym} 20 1570 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 20 1600 0 1 {name=l56 lab=vdd}
-T {fifth of a unit, 5 uA for nbc; no
-cascode, because nbc only sets a gate} -40 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MNn l=2e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fifth of a unit, 5 uA load of MNn} -40 1645 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1600 0 0 {name=MCn l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1630 0 1 {name=l57 lab=nbc}
+C {lab_pin.sym} 400 1600 0 0 {name=l58 lab=pcas}
+C {lab_pin.sym} 440 1570 0 1 {name=l59 lab=c_n}
+C {lab_pin.sym} 440 1600 0 1 {name=l60 lab=vdd}
+T {cascode; a load that followed vdd would
+move n2d} 380 1645 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1600 0 0 {name=MNn l=1e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1570 0 1 {name=l61 lab=nbc}
-C {lab_pin.sym} 820 1600 0 0 {name=l62 lab=nbc}
+C {lab_pin.sym} 820 1600 0 0 {name=l62 lab=n2d}
 C {lab_pin.sym} 860 1630 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 860 1600 0 1 {name=l64 lab=vss}
-T {1/2 um at 5 uA puts nbc near 0.5 V, so MN2
-keeps about 0.1 V of Vds and MN2c stays
-saturated at 1.14 V} 800 1645 0 0 0.15 0.15 {}
+T {regulates MN2c's gate: holds n2d at its own
+Vgs, about 0.3 V, whatever pd does. A plain
+cascode let pd move n2d by 20 to 40 mV/V,
+and MN2 in weak inversion turned that into
+2 %/V of core current} 800 1645 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1600 0 0 {name=MNc l=1e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1570 0 1 {name=l65 lab=pcas}
 C {lab_pin.sym} 1240 1600 0 0 {name=l66 lab=nb}
 C {lab_pin.sym} 1280 1630 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1280 1600 0 1 {name=l68 lab=vss}
 T {fifth of MN1, 5 uA for pcas} 1220 1645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=MPc l=2e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1880 0 0 {name=MPc l=3e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1910 0 1 {name=l69 lab=pcas}
 C {lab_pin.sym} -20 1880 0 0 {name=l70 lab=pcas}
 C {lab_pin.sym} 20 1850 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 20 1880 0 1 {name=l72 lab=vdd}
-T {1/2 um at 5 uA: pcas sits about 0.2 V
-below pd, leaving the mirrors about 0.17 V
-of Vds} -40 1925 0 0 0.15 0.15 {}
+T {1/3 um at 5 uA leaves the mirror devices
+0.24 to 0.29 V of Vds, clear of the edge
+where their current follows vdd} -40 1925 0 0 0.15 0.15 {}
 T {START-UP} 0 2300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2360 0 0 {name=MS1 l=8e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2390 0 1 {name=l73 lab=st}
@@ -281,17 +288,11 @@ C {lab_pin.sym} 20 4130 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 20 4160 0 1 {name=l156 lab=vdd}
 T {fifth of a unit, 5 uA into the string} -40 4205 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 4160 0 0 {name=MCv l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 4190 0 1 {name=l157 lab=vtop}
+C {lab_pin.sym} 440 4190 0 1 {name=l157 lab=vref}
 C {lab_pin.sym} 400 4160 0 0 {name=l158 lab=pcas}
 C {lab_pin.sym} 440 4130 0 1 {name=l159 lab=c_v}
 C {lab_pin.sym} 440 4160 0 1 {name=l160 lab=vdd}
-T {cascode, keeps vdd out of the string; near
-the edge of saturation at 1.14 V and 125 C} 380 4205 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 840 4160 0 0 {name=Rb w=0.5e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 4130 0 0 {name=l161 lab=vtop}
-C {lab_pin.sym} 840 4190 0 0 {name=l162 lab=vref}
-T {23 kohm puts vtop 0.12 V above vref, the
-gate level of MVc} 800 4205 0 0 0.15 0.15 {}
+T {cascode, keeps vdd out of the string} 380 4205 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1260 4160 0 0 {name=Ra w=0.5e-6 l=173e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 4130 0 0 {name=l163 lab=vref}
 C {lab_pin.sym} 1260 4190 0 0 {name=l164 lab=vd}
@@ -315,21 +316,22 @@ C {lab_pin.sym} 840 4470 0 0 {name=l172 lab=vss}
 T {2 pF: dominant pole of the vbcm
 amplifier, and it takes the 6 GHz
 kickback from both clkbufs} 800 4485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4440 0 0 {name=MVc l=0.5e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4440 0 0 {name=MVc l=0.5e-6 w=10e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 4410 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 1240 4440 0 0 {name=l174 lab=vtop}
+C {lab_pin.sym} 1240 4440 0 0 {name=l174 lab=vref}
 C {lab_pin.sym} 1280 4470 0 1 {name=l175 lab=mvd}
 C {lab_pin.sym} 1280 4440 0 1 {name=l176 lab=vss}
-T {2/0.5 um, gate on vtop, keeps vdd off the
-replica's drain} 1220 4485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4720 0 0 {name=MV l=0.25e-6 w=1.4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10/0.5 um in weak inversion, gate on vref:
+holds the replica's drain near 0.37 V, one
+Vgs below vref, so vdd does not reach it} 1220 4485 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4720 0 0 {name=MV l=0.25e-6 w=1.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4690 0 1 {name=l177 lab=mvd}
 C {lab_pin.sym} -20 4720 0 0 {name=l178 lab=vref}
 C {lab_pin.sym} 20 4750 0 1 {name=l179 lab=vbvar}
 C {lab_pin.sym} 20 4720 0 1 {name=l180 lab=vss}
 T {replica of the tank varactor:
 sg13_lv_nmos, 0.25 um long like it, body
-on vss. 5 uA in 1.4 um puts its Vgs at the
+on vss. 5 uA in 1.5 um puts its Vgs at the
 middle of the varactor C-V step} -40 4765 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 4720 0 0 {name=MNv l=1e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 4690 0 1 {name=l181 lab=vbvar}
