@@ -33,7 +33,7 @@ C {lab_pin.sym} 3020 -30 0 1 {name=l11 lab=pd}
 C {lab_pin.sym} 2980 0 0 0 {name=l12 lab=ibias}
 C {lab_pin.sym} 3020 30 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 3020 0 0 1 {name=l14 lab=vss}
-T {cascode, gate on ibias: pd follows vdd, and without it MN2 alone moved the feed by 25 %/V} 3070 -20 0 0 0.2 0.2 {}
+T {cascode, gate on ibias: pd follows vdd, which moved MN2's current by about 25 %/V} 3070 -20 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 0 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=n3}
@@ -78,25 +78,25 @@ C {sg13g2_pr/cap_cmim.sym} 3000 600 0 0 {name=CG model=cap_cmim w=30u l=30u m=1 
 C {lab_pin.sym} 3000 570 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 3000 630 0 1 {name=l40 lab=pg}
 T {1.35 pF to vdd: the gate follows the supply above 20 MHz, so Vsg stays put under ripple} 3060 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP1 l=0.3u w=20u ng=2 m=30 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP1 l=0.3u w=20u ng=2 m=35 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l41 lab=s1}
 C {lab_pin.sym} -20 900 0 0 {name=l42 lab=pg}
 C {lab_pin.sym} 20 870 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 20 900 0 1 {name=l44 lab=vdd}
-T {30 units: 3.0 mA into ct1i, about 4 uA/um. Short, because the cascode sets the output resistance} 70 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MP1c l=0.3u w=20u ng=2 m=30 model=sg13_lv_pmos spiceprefix=X}
+T {35 units: 3.5 mA into ct1i at 5 uA/um; short, because the cascode sets the output resistance} 70 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MP1c l=0.3u w=20u ng=2 m=35 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 930 0 1 {name=l45 lab=ct1i}
 C {lab_pin.sym} 980 900 0 0 {name=l46 lab=pcf}
 C {lab_pin.sym} 1020 870 0 1 {name=l47 lab=s1}
 C {lab_pin.sym} 1020 900 0 1 {name=l48 lab=vdd}
-T {cascode; the feed current moves 2 to 3 %/V with vdd in oscillation, against 31 %/V without} 1070 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MP2 l=0.3u w=20u ng=2 m=30 model=sg13_lv_pmos spiceprefix=X}
+T {cascode: with MN2c it cuts the feed's own supply slope from 31 to about 2 %/V} 1070 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MP2 l=0.3u w=20u ng=2 m=35 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 930 0 1 {name=l49 lab=s2}
 C {lab_pin.sym} 1980 900 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 2020 870 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 2020 900 0 1 {name=l52 lab=vdd}
 T {same as MP1, into ct1q} 2070 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 900 0 0 {name=MP2c l=0.3u w=20u ng=2 m=30 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 900 0 0 {name=MP2c l=0.3u w=20u ng=2 m=35 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 930 0 1 {name=l53 lab=ct1q}
 C {lab_pin.sym} 2980 900 0 0 {name=l54 lab=pcf}
 C {lab_pin.sym} 3020 870 0 1 {name=l55 lab=s2}
