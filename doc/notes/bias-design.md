@@ -1,18 +1,18 @@
 # Bias cell (bias)
 
-The cell makes one reference current and hands it out through cascoded PMOS mirrors. The core is a beta multiplier: MN1 (10/1 um) as a diode, MN2 (eight units) with the core resistor in its source, and a PMOS mirror of cascoded units (10/1 um with a 10/0.5 um cascode) that forces both branches to 25 uA. MN2 has its own cascode (MN2c), whose gate nbc comes from a long NMOS diode, so MN2's drain no longer follows vdd. The diode is fed by a plain PMOS copy (MPn) without a cascode, because nbc only sets a gate. That puts nbc about 20 mV higher and raises the core current by 1.1 %, which the length of the rppd part takes back. The core resistor is rppd (1.8 kohm, 6.9 um long) in series with rsil (2.0 kohm). The multiplier's drive voltage rises with temperature at about T^0.7 and rsil's +3100 ppm/K offsets it, so the currents stay within 4 % at the three corners (see bias-reference-corners).
+The cell makes one reference current and hands it out through cascoded PMOS mirrors. The core is a beta multiplier: MN1 (10/1 um) as a diode, MN2 (eight units) with the core resistor in its source, and a PMOS mirror of cascoded units (10/1 um with a 10/0.5 um cascode) that forces both branches to 25 uA. MN2 has its own cascode (MN2c), and its gate nbc is driven by MNn, a 4/1 um NMOS whose gate sits on MN2's drain (n2d) and whose load is a cascoded 5 uA copy (MPn, MCn). This regulated cascode holds n2d at one Vgs of MNn, about 0.3 V, within 2 to 4 mV/V of supply, so MN2 keeps about 0.2 V of Vds whatever pd does (see bias-vdd-slope). The core resistor is rppd (1.8 kohm, 6.9 um long) in series with rsil (2.0 kohm). The multiplier's drive voltage rises with temperature at about T^0.7 and rsil's +3100 ppm/K offsets it, so the currents stay within 4 % at the three corners (see bias-reference-corners).
 
-Each output is a cascoded PMOS mirror from vdd into the receiving block's diode-connected NMOS: two units (50 uA) on every ib pin and one unit (25 uA) on ib_div2. The mirror gates pd and the cascode gate pcas carry 1 pF each to vdd, so they move with vdd ripple and the currents do not. pcas comes from a narrow PMOS diode at 5 uA and leaves each mirror device about 0.17 V of Vds.
+Each output is a cascoded PMOS mirror from vdd into the receiving block's diode-connected NMOS: two units (50 uA) on every ib pin and one unit (25 uA) on ib_div2. The mirror gates pd and the cascode gate pcas carry 1 pF each to vdd, so they move with vdd ripple and the currents do not. pcas comes from a narrow PMOS diode (1/3 um) at 5 uA and leaves each mirror device 0.24 V of Vds at the typical corner and 0.29 V at the slow corner, clear of the edge of saturation where the current follows its Vds.
 
 ## Voltages
 
-vref is a 5 uA copy of the core current through Ra (rppd, 89 kohm) on top of MD, a diode-connected NMOS run deep in weak inversion (eight of 20/1 um, 0.03 uA/um). The resistor drop rises with temperature and the diode voltage falls, and over the process corners the diode moves against the resistor, so vref stays within 15 mV of 0.6 V at the three corners. Rb (23 kohm) sits above Ra, and its top node vtop (about 0.72 V) biases the replica cascode described below. vref carries 2 pF of cap_cmim to vss.
+vref is a 5 uA copy of the core current through Ra (rppd, 89 kohm) on top of MD, a diode-connected NMOS run deep in weak inversion (eight of 20/1 um, 0.03 uA/um). The resistor drop rises with temperature and the diode voltage falls, and over the process corners the diode moves against the resistor, so vref stays within 15 mV of 0.6 V at the three corners. The string hangs directly under its cascode (MCv), which at the slow corner keeps 0.24 V of Vds. vref carries 2 pF of cap_cmim to vss.
 
 vbcm is 1.00 V from a five-transistor amplifier that holds the tap of an rppd divider (Rtop 87 kohm, Rbot 111 kohm, 5 uA) at vref. The pair (MBref, MBfb, 20/1 um) has a 25 uA tail from nb, the load is a PMOS mirror (MBload, MBout, 40/1 um), and MBout drives vbcm directly. We chose a vss-referenced level because the clkbuf window cannot follow vdd. The supply moves by 0.12 V between the slow and fast corners, while vbcm may move by only 60 mV (0.98 to 1.04 V), and the clkbuf tail needs at least 0.99 V at the slow corner, where vdd is lowest. The level is a resistor ratio times vref, so it inherits the corner balance of vref and none of the rppd spread. A mirrored current into rppd was tried first and failed for lack of headroom (see bias-vbcm-headroom).
 
 At the slow corner MBout has only 0.14 V of Vds, so the mirror runs in weak inversion. Because MBout also sources the divider current, bfb settles about 36 mV below vref, and the divider ratio (1.78) includes that offset. Cb (2 pF) on vbcm is the dominant pole. In a scratch transient of the built netlist a 2 uA step into vbcm moved it by 10 to 15 mV at the three corners with no overshoot, which is a closed-loop output resistance of 5 to 8 kohm. vbcm has no DC load. The 6 GHz kickback from the four clkbuf input gates arrives through 14 kohm each, and Cb is 13 ohm at 6 GHz, so the gate swing is divided by about 1000 before the phases cancel.
 
-vbvar is vref less the Vgs of a replica of the tank varactor (sg13_lv_nmos, 1.4/0.25 um, body on vss) at 5 uA. Its drain sits under a cascode (MVc) whose gate is vtop, so vdd does not reach it. The gate must stay at the old 0.72 V, because the short replica's Vgs falls with its drain voltage (see bias-vbcm-string-top). The replica's density was set with a copy of the tank's varactor in bias_char: the middle of its C-V step, with the source and drain on vbvar, falls within 8 mV of vref at every corner. vbvar carries 2 pF to vss.
+vbvar is vref less the Vgs of a replica of the tank varactor (sg13_lv_nmos, 1.5/0.25 um, body on vss) at 5 uA. Its drain sits under a cascode (MVc, 10/0.5 um in weak inversion) whose gate is vref, so the drain stays about 0.37 V, one Vgs below vref, and vdd does not reach it. The drain level matters, because the short replica's Vgs falls with its drain voltage (see bias-vbcm-string-top). The replica's width was set with a copy of the tank's varactor in bias_char: the middle of its C-V step, with the source and drain on vbvar, falls within 9 mV of vref at every corner. vbvar carries 2 pF to vss.
 
 ## Enable and start-up
 
@@ -36,36 +36,40 @@ Schematic, bench bias_char. Every current pin sinks into a copy of a receiving d
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| ib_feed, ib_bufi, ib_bufq, ib_div1, ib_dummy, ib_mon (uA) | 50.3 | 52.1 | 51.8 |
-| ib_cp (uA) | 50.4 | 52.2 | 51.8 |
-| ib_div2 (uA) | 25.2 | 26.0 | 25.9 |
-| vref (V) | 0.603 | 0.615 | 0.594 |
-| vbcm (V) | 1.011 | 1.007 | 1.011 |
-| vbvar (V) | 0.194 | 0.206 | 0.198 |
-| varactor C-V step middle less vref (mV) | 3.6 | 3.5 | -7.2 |
-| supply current (uA) | 478 | 494 | 494 |
-| supply current with en low (nA) | 38.7 | 422.8 | 6.2 |
-| ib_cp with en low (nA) | 0.05 | 4.24 | 0.03 |
-| output compliance, ib_cp within 2 % (V) | 0.86 | 0.77 | 0.93 |
-| ib_cp against vdd (%/V) | 3.1 | 3.6 | 2.5 |
-| vref against vdd (mV/V) | 39 | 80 | 34 |
-| vbvar against vdd (mV/V) | 34 | 70 | 30 |
-| vbcm against vdd (mV/V) | 166 | 280 | 140 |
-| vref ripple (mV pp) | 0.35 | 0.43 | 0.43 |
-| vbcm ripple (mV pp) | 1.9 | 3.7 | 1.8 |
-| vbvar ripple (mV pp) | 0.13 | 0.13 | 0.19 |
-| ib_cp ripple (nA pp) | 336 | 306 | 392 |
+| ib_feed, ib_bufi, ib_bufq, ib_div1, ib_dummy, ib_mon (uA) | 51.3 | 51.0 | 53.7 |
+| ib_cp (uA) | 51.3 | 51.0 | 53.7 |
+| ib_div2 (uA) | 25.6 | 25.5 | 26.8 |
+| vref (V) | 0.617 | 0.613 | 0.616 |
+| vbcm (V) | 1.034 | 1.004 | 1.047 |
+| vbvar (V) | 0.207 | 0.209 | 0.217 |
+| varactor C-V step middle less vref (mV) | 3.8 | 8.8 | -9.1 |
+| supply current (uA) | 487 | 483 | 511 |
+| supply current with en low (nA) | 36.3 | 411 | 5.7 |
+| ib_cp with en low (nA) | 0.05 | 4.28 | 0.03 |
+| output compliance, ib_cp within 2 % (V) | 0.88 | 0.77 | 0.97 |
+| ib_feed and the other 50 uA pins against vdd (%/V) | 0.76 | 1.11 | 0.42 |
+| ib_cp against vdd (%/V) | 0.60 | 0.87 | 0.31 |
+| ib_div2 against vdd (%/V) | 0.79 | 1.17 | 0.45 |
+| vref against vdd (mV/V) | 9.2 | 19.6 | 6.9 |
+| vbvar against vdd (mV/V) | 9.3 | 18.9 | 6.9 |
+| vbcm against vdd (mV/V) | 130 | 274 | 93 |
+| vref ripple (mV pp) | 0.37 | 0.34 | 0.44 |
+| vbcm ripple (mV pp) | 2.2 | 3.6 | 2.0 |
+| vbvar ripple (mV pp) | 0.14 | 0.11 | 0.20 |
+| ib_cp ripple (nA pp) | 298 | 269 | 334 |
 | start-up, vdd ramped in 1 ns (ns) | 12 | 19 | 9 |
-| start-up, vdd ramped in 1 us, from the ramp's start (ns) | 789 | 919 | 708 |
+| start-up, vdd ramped in 1 us, from the ramp's start (ns) | 773 | 890 | 694 |
 | start-up from en (ns) | 12 | 19 | 8 |
-| largest final error of the five starts, ib_cp (%) | 0.0001 | 0.00004 | 0.0000 |
-| largest final error of the five starts, vbcm (mV) | 0.37 | 1.13 | 0.03 |
+| largest final error of the five starts, ib_cp (%) | 0.0000 | 0.0002 | 0.0001 |
+| largest final error of the five starts, vbcm (mV) | 0.41 | 1.86 | 0.03 |
 
-Supply current includes the 375 uA delivered to the pins and the 30 uA of the vbcm amplifier and divider. Compliance is the highest pin voltage at which ib_cp is within 2 % of its value at 0.5 V. The supply slopes come from a sweep of vdd from 1.14 to 1.26 V with en tied to vdd. The ripple figures are peak to peak for 20 mV peak to peak at 10 MHz on vdd. Start-up times run to 90 % of the final ib_cp, from the start of each supply ramp or from en. The forced states (all gates at the rails either way) settle to the same current and the same vbcm within the stated errors.
+Supply current includes the 375 uA delivered to the pins and the 30 uA of the vbcm amplifier and divider. Compliance is the highest pin voltage at which ib_cp is within 2 % of its value at 0.5 V. The supply slopes are taken over the corner's own vdd plus and minus 30 mV, with en tied to vdd. The ripple figures are peak to peak for 20 mV peak to peak at 10 MHz on vdd. Start-up times run to 90 % of the final ib_cp, from the start of each supply ramp or from en. The forced states (all gates at the rails either way) settle to the same current and the same vbcm within the stated errors.
 
-vbcm follows vdd by 0.14 to 0.28 V/V, which is within the window at every corner because each corner has its own supply. At the slow process with vdd at 1.26 V instead of 1.14 V it reaches 1.041 V. Its ripple is common to both inputs of each clkbuf pair, which rejects it. The vref ripple rose from 0.1 to about 0.4 mV pp when the amplifier's input was placed on vref.
+The earlier cell, measured the same way, moved the 50 uA pins by 3.4, 5.2 and 2.2 %/V and vbvar by 34, 119 and 23 mV/V at the typical, slow and fast corners (scratch operating-point runs of its netlist with the bias_char loads). vbvar matters most, because it biases the varactors, the band switches and the trim bank, and the tank moves by about 300 MHz for each volt on vbvar.
 
-The corners pair a slow process with heat and a fast process with cold, and the core's balance relies on that. At the crossings (bench bias_char, run once outside the project's corners) the currents and voltages move a good deal further:
+vbcm follows vdd by 0.09 to 0.27 V/V, which is within the window at every corner because each corner has its own supply. At the slow process with vdd at 1.26 V instead of 1.14 V it reaches 1.041 V. Its ripple is common to both inputs of each clkbuf pair, which rejects it. The vref ripple rose from 0.1 to about 0.4 mV pp when the amplifier's input was placed on vref.
+
+The corners pair a slow process with heat and a fast process with cold, and the core's balance relies on that. At the crossings (bench bias_char, run once outside the project's corners, with the cell before the supply work described in bias-vdd-slope; the present cell has not been run there) the currents and voltages move a good deal further:
 
 | crossing | ib_cp (uA) | vref (V) | vbcm (V) | vbvar (V) | vref against vdd (mV/V) | start-up, 1 ns ramp (ns) |
 |---|---|---|---|---|---|---|
@@ -76,4 +80,4 @@ The corners pair a slow process with heat and a fast process with cold, and the 
 
 At fixed process the current rises by about 45 % from -40 to 125 C. A current that is flat over temperature would need more rsil in the core, and then the process spread (rsil is +-14 %) would show at the three corners instead. We kept the corners flat. The blocks that take these currents should be checked at the crossings, and so should the clkbuf with vbcm at 0.92 V, because vbcm is 1.78 times vref. Start-up held everywhere. Hot and at 1.14 V the vref string's cascode leaves saturation, which is why vref follows the supply so strongly there. The fast process at 125 C draws 2.4 uA with en low, which is leakage and lies outside the project's corners.
 
-The currents and vref still follow the supply by several percent per volt (see bias-supply-line). With the tank's gain of 150 MHz/V, vbvar's slope adds about 5 MHz/V of pushing at the typical corner and 10 MHz/V at the slow corner.
+With the bias block live rather than held, the push bench finds 2.2, 2.6 and 1.8 MHz/V more pushing at the typical, slow and fast corners, most of it through vbvar (see qvco-pushing-bias).

@@ -11,3 +11,5 @@ At the slow corner the string's cascode (MCv) had been squeezed with its drain a
 ## Fix
 
 The 23 kohm resistor (Rb) stays on top of the vref string, and its top node vtop (about 0.72 V, the old vbcm level) now only biases the gate of MVc. vref and vbvar are back within 1.1 mV of their earlier values at the three corners (bench bias_char, schematic).
+
+Rb and vtop were later removed, and MVc now takes its gate from vref (see bias-vdd-slope).

@@ -1,0 +1,36 @@
+# QVCO feed current
+
+The feed now gives each stage 3.5 mA instead of 4.2 mA (35 source units instead of 42). The ib_feed current from the bias block stays at 50 uA, and the 200 uA leg inside the feed is unchanged.
+
+## Amplitude against feed current
+
+We drove the input of the earlier feed cell from a bench current source and read the settled oscillation of band 16 at mid-window, with the bias block, both clock buffers and their loads in place (scratch runs of the push bench's circuit, schematic). The current per stage is half of the QVCO's supply current less the 0.2 mA mirror leg.
+
+| typical, stage current (mA) | 2.30 | 2.72 | 3.12 | 3.52 | 3.91 | 4.30 | 4.69 | 5.07 |
+|---|---|---|---|---|---|---|---|---|
+| differential amplitude (V peak) | 0.71 | 0.78 | 0.84 | 0.89 | 0.94 | 0.99 | 1.03 | 1.08 |
+| tap voltage (V) | 0.43 | 0.45 | 0.46 | 0.48 | 0.49 | 0.50 | 0.52 | 0.53 |
+
+| slow, stage current (mA) | 2.12 | 2.53 | 2.92 | 3.30 | 3.67 | 4.04 | 4.39 | 4.72 |
+|---|---|---|---|---|---|---|---|---|
+| differential amplitude (V peak) | 0.52 | 0.65 | 0.75 | 0.82 | 0.88 | 0.94 | 0.99 | 1.04 |
+| tap voltage (V) | 0.51 | 0.51 | 0.52 | 0.53 | 0.54 | 0.55 | 0.56 | 0.58 |
+
+| fast, stage current (mA) | 2.51 | 2.95 | 3.37 | 3.80 | 4.21 | 4.63 | 5.03 |
+|---|---|---|---|---|---|---|---|
+| differential amplitude (V peak) | 0.73 | 0.77 | 0.82 | 0.86 | 0.90 | 0.94 | 0.98 |
+| tap voltage (V) | 0.38 | 0.40 | 0.41 | 0.42 | 0.43 | 0.45 | 0.46 |
+
+The swing is voltage-limited once the single-ended peak reaches the tap voltage, because the drain of each gm device then touches vss while its gate is high. That edge falls at about 3.4 mA a stage at the fast corner and 4.6 mA at the typical corner. At the slow corner the sweep never reached it, and extrapolation puts it near 6.3 mA. Above the edge the amplitude still grows, but only by pushing the gm devices into triode for part of the cycle.
+
+## Choice
+
+We set the current at the fast corner's edge. Below it the slow corner loses start-up margin quickly:
+
+| stage current | 4.2 mA | 3.5 mA | 3.3 mA | 3.0 mA |
+|---|---|---|---|---|
+| loop gain, lowest band, slow corner | 2.4 | 1.94 | 1.83 | 1.66 |
+
+The 4.2 mA figure is the earlier cell's from the tank core's design note. The others come from qvco_startup at slow_1p14V_125C with the cascoded feed. At 3.5 mA qvco_startup gives 4.98 and 6.45 at the typical corner and 9.0 and 10.5 at the fast corner (lowest and highest band).
+
+The QVCO's supply current at typical falls from 8.79 to 7.00 mA (push bench, typ_1p20V_27C), which is 2.1 mW less. That alone does not bring the macro from 39.5 to 36 mW. A further 0.5 mA a stage would save 1.2 mW more but drops the slow corner's start-up gain to 1.66, so we did not take it.
