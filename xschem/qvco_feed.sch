@@ -35,24 +35,24 @@ C {lab_pin.sym} 3020 30 0 1 {name=l13 lab=n2}
 C {lab_pin.sym} 3020 0 0 1 {name=l14 lab=vss}
 T {cascode, gate on ibias: pd follows vdd, which moved MN2's current by about 25 %/V} 3070 -20 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 0 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MN3 l=1u w=16u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l15 lab=n3}
 C {lab_pin.sym} -20 300 0 0 {name=l16 lab=na}
 C {lab_pin.sym} 20 330 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l18 lab=vss}
-T {quarter of MN1, 12.5 uA for pcf} 70 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN3c l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as MN2, 200 uA for pcf. The cascode gates carry about 4 pF, and a weaker leg left the sources off for over 100 ns after power-up} 70 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN3c l=1u w=16u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l19 lab=pcf}
 C {lab_pin.sym} 980 300 0 0 {name=l20 lab=ibias}
 C {lab_pin.sym} 1020 330 0 1 {name=l21 lab=n3}
 C {lab_pin.sym} 1020 300 0 1 {name=l22 lab=vss}
 T {cascode, so pcf follows vdd one for one} 1070 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPb l=1.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MPb l=0.8u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 1 {name=l23 lab=pcf}
 C {lab_pin.sym} 1980 300 0 0 {name=l24 lab=pcf}
 C {lab_pin.sym} 2020 270 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 2020 300 0 1 {name=l26 lab=vdd}
-T {narrow diode: pcf sits about 0.2 V below the source gates, which leaves each source about 0.2 V of Vds} 2070 280 0 0 0.2 0.2 {}
+T {narrow diode: pcf sits low enough to leave each source about 0.22 V of Vds} 2070 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 300 0 0 {name=CF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 270 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 3000 330 0 1 {name=l28 lab=pcf}
@@ -70,10 +70,10 @@ C {lab_pin.sym} 980 600 0 0 {name=l34 lab=pcf}
 C {lab_pin.sym} 1020 570 0 1 {name=l35 lab=s0}
 C {lab_pin.sym} 1020 600 0 1 {name=l36 lab=vdd}
 T {cascode, gives MP0 the Vds of the sources} 1070 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=RG w=0.5u l=3.5u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=RG w=0.5u l=0.9u model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 1 {name=l37 lab=pd}
 C {lab_pin.sym} 2000 630 0 1 {name=l38 lab=pg}
-T {2 kohm: with CG and the source gates about 9 ns, so the sources are up 40 ns after power-up} 2060 580 0 0 0.2 0.2 {}
+T {0.5 kohm: with CG and the source gates about 3 ns; 2 kohm held the sources back until 60 ns after a supply ramp at the slow corner} 2060 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 600 0 0 {name=CG model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 570 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 3000 630 0 1 {name=l40 lab=pg}
