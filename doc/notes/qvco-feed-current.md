@@ -1,6 +1,6 @@
 # QVCO feed current
 
-The feed now gives each stage 3.5 mA instead of 4.2 mA (35 source units instead of 42). The ib_feed current from the bias block stays at 50 uA, and the 200 uA leg inside the feed is unchanged.
+The feed now has 35 source units a stage instead of 42, which is 3.5 mA a stage by the mirror ratio and 3.3 mA as measured at the typical corner, against 4.3 mA before. The ib_feed current from the bias block stays at 50 uA.
 
 ## Amplitude against feed current
 
@@ -33,4 +33,4 @@ We set the current at the fast corner's edge. Below it the slow corner loses sta
 
 The 4.2 mA figure is the earlier cell's from the tank core's design note. The others come from qvco_startup at slow_1p14V_125C with the cascoded feed. At 3.5 mA qvco_startup gives 4.98 and 6.45 at the typical corner and 9.0 and 10.5 at the fast corner (lowest and highest band).
 
-The QVCO's supply current at typical falls from 8.79 to 7.00 mA (push bench, typ_1p20V_27C), which is 2.1 mW less. That alone does not bring the macro from 39.5 to 36 mW. A further 0.5 mA a stage would save 1.2 mW more but drops the slow corner's start-up gain to 1.66, so we did not take it.
+The QVCO's supply current at typical falls from 8.79 to 6.96 mA (push bench, typ_1p20V_27C), 2.2 mW less, and that includes the 200 uA leg for the cascode gates. That alone does not bring the macro from 39.5 to 36 mW. A further 0.5 mA a stage would save 1.2 mW more but drops the slow corner's start-up gain to 1.66, so we did not take it.

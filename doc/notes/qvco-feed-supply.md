@@ -18,6 +18,6 @@ The tank runs below the voltage-limited edge at the slow and typical corners, so
 Both halves of the mirror are cascoded:
 
 - MN2 has a cascode (MN2c) whose gate is the ibias pin. A 3.6 kohm rppd between ibias and the diode (MN1, now 16/1 um) lifts that gate 0.18 V above the mirror gate, which leaves MN2 about 0.18 V of Vds and the bias block's output well inside its compliance (ibias is 0.52 to 0.56 V).
-- The top sources and the PMOS diode each have a cascode (MP1c, MP2c, MP0c) on pcf. pcf comes from a narrow PMOS diode (MPb, 1/1.25 um) fed by a cascoded quarter copy of MN1, so it follows vdd one for one and leaves each source about 0.2 V of Vds. pcf has 0.6 pF to vdd so the cascodes follow supply ripple.
+- The top sources and the PMOS diode each have a cascode (MP1c, MP2c, MP0c) on pcf. pcf comes from a narrow PMOS diode (MPb, four 4/0.8 um units) fed by a cascoded copy of MN2, so it follows vdd and leaves each source about 0.22 V of Vds at the typical corner. pcf has 0.6 pF to vdd so the cascodes follow supply ripple. The leg runs at 200 uA so that pcf comes down quickly at power-up (see qvco-feed-cascode-start).
 
-The sources are now 20/0.3 um units, because the cascode sets the output resistance and a short unit keeps the gate capacitance near that of the old 10/0.5 um units. The feed's own slope in oscillation is now 2 to 3 %/V and its share of the pushing under 2 MHz/V at the three corners (scratch runs of the push bench's circuit with only the feed's supply stepped). The pushing figures are in the note on QVCO pushing.
+The sources are now 20/0.3 um units, because the cascode sets the output resistance and a short unit keeps the gate capacitance near that of the old 10/0.5 um units. In scratch runs of the push bench's circuit with only the feed's supply stepped, the first cascoded version moved the feed current by 2 to 3 %/V in oscillation and the frequency by under 2 MHz/V at the three corners. At the slow corner the cascode leg is short of headroom (pcf is 0.25 V), and the slope there is the largest. The pushing figures are in the note on QVCO pushing.
