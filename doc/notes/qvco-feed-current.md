@@ -25,12 +25,12 @@ The swing is voltage-limited once the single-ended peak reaches the tap voltage,
 
 ## Choice
 
-We set the current at the fast corner's edge. Below it the slow corner loses start-up margin quickly:
+We set the current near the fast corner's edge. Below it the slow corner loses start-up margin quickly:
 
-| stage current | 4.2 mA | 3.5 mA | 3.3 mA | 3.0 mA |
+| source units a stage (mA by the mirror ratio) | 42 (4.2) | 35 (3.5) | 33 (3.3) | 30 (3.0) |
 |---|---|---|---|---|
 | loop gain, lowest band, slow corner | 2.4 | 1.94 | 1.83 | 1.66 |
 
-The 4.2 mA figure is the earlier cell's from the tank core's design note. The others come from qvco_startup at slow_1p14V_125C with the cascoded feed. At 3.5 mA qvco_startup gives 4.98 and 6.45 at the typical corner and 9.0 and 10.5 at the fast corner (lowest and highest band).
+The figure for 42 units is the earlier cell's, from the tank core's design note. The others come from qvco_startup at slow_1p14V_125C with the cascoded feed. With 35 units qvco_startup gives 4.98 and 6.45 at the typical corner and 9.0 and 10.5 at the fast corner (lowest and highest band).
 
-The QVCO's supply current at typical falls from 8.79 to 6.96 mA (push bench, typ_1p20V_27C), 2.2 mW less, and that includes the 200 uA leg for the cascode gates. That alone does not bring the macro from 39.5 to 36 mW. A further 0.5 mA a stage would save 1.2 mW more but drops the slow corner's start-up gain to 1.66, so we did not take it.
+The QVCO's supply current at typical falls from 8.79 to 6.96 mA (push bench, typ_1p20V_27C), 2.2 mW less, and that includes the 200 uA leg for the cascode gates. That alone does not bring the macro from 39.5 to 36 mW. Five units fewer would save about 1.2 mW more but drop the slow corner's start-up gain to 1.66, so we did not take them.
