@@ -34,3 +34,23 @@ We set the current near the fast corner's edge. Below it the slow corner loses s
 The figure for 42 units is the earlier cell's, from the tank core's design note. The others come from qvco_startup at slow_1p14V_125C with the cascoded feed. With 35 units qvco_startup gives 4.98 and 6.45 at the typical corner and 9.0 and 10.5 at the fast corner (lowest and highest band).
 
 The QVCO's supply current at typical falls from 8.79 to 6.96 mA (push bench, typ_1p20V_27C), 2.2 mW less, and that includes the 200 uA leg for the cascode gates. That alone does not bring the macro from 39.5 to 36 mW. Five units fewer would save about 1.2 mW more but drop the slow corner's start-up gain to 1.66, so we did not take them.
+
+## Tuning and common mode with the final cells
+
+Schematic, benches tune and cm, with the present bias block and feed:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| fmin (GHz) | 5.487 | 5.327 | 5.660 |
+| fmax (GHz) | 6.424 | 6.273 | 6.557 |
+| smallest overlap (MHz) | 59.6 | 51.4 | 65.1 |
+| Kvco segments, band 16 (MHz/V) | -143.8, -178.2, -201.3, -121.0 | -125.8, -183.9, -203.3, -134.3 | -148.7, -185.2, -195.5, -82.2 |
+| Kvco at mid-window (MHz/V) | -189.8 | -193.6 | -190.3 |
+| smallest segment over the average | 0.75 | 0.78 | 0.54 |
+| QVCO power (mW) | 8.42 | 7.92 | 9.26 |
+| band whose 6.000 GHz point lies nearest mid-window, and its vtune (V) | 12, 0.578 | 7, 0.502 | 18, 0.607 |
+| cm_ratio, worst run | 0.0011 | 0.0009 | 0.0012 |
+| differential amplitude after the supply ramp (V) | 0.94 | 0.85 | 0.86 |
+| taps after the ramp, ct1i - ct1q (mV) | 3.2 | 2.8 | 3.5 |
+
+The lock points come from each band's two window ends in `tune_points.txt`, by straight-line interpolation. The tuning rows and the common-mode row hold at every corner. Kvco at mid-window has risen from about 163 to 190 to 194 MHz/V, at and just past the top of the plan's 112 to 190 MHz/V. The smaller swing averages the varactor's C-V step less, which would explain it, but we have not separated that from the 10 mV rise of vbvar. The loop bandwidth and peaking must be checked with the new gain. At the fast corner the top segment has fallen to 0.54 of the average (0.85 before), close to the limit of 0.5, and the varactor step there sits 9 mV below vref.
