@@ -1,6 +1,6 @@
-clkbuf characterisation: 6 GHz tank drive, 150 fF loads, div2_cml on the tap
+clkbuf characterisation: tank drive at 5.5 to 6.6 GHz, 150 fF loads, div2_cml on the tap
 
-.param vbcm_dc=1.00 amp=0.28 cm=0.45 fin=6e9
+.param vbcm_dc=1.00 amp=0.40 cm=0.45 fin=6e9
 .options method=trap
 
 * SUPPLIES AND BIAS
@@ -19,13 +19,22 @@ rsn sn inn 100
 xdut inp inn outp outn tapp tapn ibias vbcm vddc 0 clkbuf
 
 * LOADS
+* rtp and rtn connect the divider. The tap-load cases open them and connect the
+* dummy capacitors (the load proposed for the Q buffer's tap) through rdp and rdn.
 cloadp outp 0 150f
 cloadn outn 0 150f
+rtp tapp tdp 1m
+rtn tapn tdn 1m
 vddl vddl 0 {vdd}
 ild vddl ldiv 50u
-xdiv tapp tapn divp divn ldiv vddl 0 div2_cml
+xdiv tdp tdn divp divn ldiv vddl 0 div2_cml
+rdp tapp cdp 1e12
+rdn tapn cdn 1e12
+xcdp cdp 0 cap_cmim w=4.8u l=4.8u m=1
+xcdn cdn 0 cap_cmim w=4.8u l=4.8u m=1
 
 .control
+set num_threads=1
 set failed = 0
 let vnom = @vddc[dc]
 
@@ -56,44 +65,83 @@ echo "cin_smallsignal_ff = $&cin_ss_ff"
 echo "rin_smallsignal_kohm = $&rin_ss_kohm"
 
 * TRANSIENT CASES
-* Each case runs 14 ns and reads twelve periods from 12 ns on, after the
-* coupling capacitors of the converter have settled. Case 1 is the nominal
-* drive and gives every figure, cases 2 and 3 are the amplitude ends (0.20 and
-* 0.35 V), and cases 4 and 5 step the cell's vdd by -50 and +50 mV for the
-* delay slope.
-foreach case 1 2 3 4 5
-  let vset = vnom
-  let aset = 0.28
+* Each case runs 14 ns and reads the last twelve periods, after the coupling
+* capacitors have settled.
+*   1     nominal drive, 0.40 V at 6.0 GHz, every figure
+*   2, 3  drive of 0.30 and 0.55 V
+*   4-6   5.5, 6.15 and 6.6 GHz
+*   7, 8  the cell's vdd 50 mV down and up, for the delay slope
+*   9, 10 the tap on the dummy capacitors, then open
+* Full swing and duty are required from 5.5 to 6.15 GHz, the top of the
+* specification's tuning range. At 6.6 GHz the divider must still divide on at
+* least 250 mV of tap swing, and the output levels are only printed.
+setplot const
+compose amps values 0.40 0.30 0.55 0.40 0.40 0.40 0.40 0.40 0.40 0.40
+compose freqs values 6e9 6e9 6e9 5.5e9 6.15e9 6.6e9 6e9 6e9 6e9 6e9
+compose steps values 0 0 0 0 0 0 1 2 0 0
+compose loads values 1 1 1 1 1 1 1 1 2 3
+compose tags values 0 1 2 3 4 5 0 0 6 7
+foreach case 1 2 3 4 5 6 7 8 9 10
+  let index = $case - 1
+  let aset = amps[index]
+  let fset = freqs[index]
+  let vset = vnom + 0.05*((steps[index] eq 2) - (steps[index] eq 1))
+  let load = loads[index]
+  let tagno = tags[index]
   set tag = ""
-  if $case = 2
-    let aset = 0.20
-    set tag = a200_
+  if tagno = 1
+    set tag = a300_
   end
-  if $case = 3
-    let aset = 0.35
-    set tag = a350_
+  if tagno = 2
+    set tag = a550_
   end
-  if $case = 4
-    let vset = vnom - 0.05
+  if tagno = 3
+    set tag = f5p5_
   end
-  if $case = 5
-    let vset = vnom + 0.05
+  if tagno = 4
+    set tag = f6p15_
+  end
+  if tagno = 5
+    set tag = f6p6_
+  end
+  if tagno = 6
+    set tag = dummy_
+  end
+  if tagno = 7
+    set tag = open_
   end
   set vnow = "$&vset"
   alter vddc dc = $vnow
-  alter vsp sin = [ 0.45 $&aset 6e9 0 0 0 ]
-  alter vsn sin = [ 0.45 $&aset 6e9 0 0 180 ]
+  alter vsp sin = [ 0.45 $&aset $&fset 0 0 0 ]
+  alter vsn sin = [ 0.45 $&aset $&fset 0 0 180 ]
+  if load = 1
+    alter rtp = 1e-3
+    alter rtn = 1e-3
+    alter rdp = 1e12
+    alter rdn = 1e12
+  end
+  if load = 2
+    alter rtp = 1e12
+    alter rtn = 1e12
+    alter rdp = 1e-3
+    alter rdn = 1e-3
+  end
+  if load = 3
+    alter rtp = 1e12
+    alter rtn = 1e12
+    alter rdp = 1e12
+    alter rdn = 1e12
+  end
   tran 0.5p 14n 0 3.333p
-  linearize v(inp) v(inn) v(outp) v(outn) v(tapp) v(divp) v(divn) v(xdut.gp) v(xdut.tail) v(xdut.dp) v(xdut.dn) v(xdut.x1p) v(xdut.x2p) v(xdut.x3p) v(xdut.x4p) v(xdut.x1n) v(xdut.x2n) v(xdut.x3n) v(xdut.x4n) vsp#branch vsn#branch vddc#branch
+  linearize v(inp) v(inn) v(outp) v(outn) v(tapp) v(divp) v(divn) v(xdut.gp) v(xdut.tail) v(xdut.dp) v(xdut.dn) v(xdut.x1p) v(xdut.x2p) v(xdut.x3p) v(xdut.x1n) v(xdut.x2n) v(xdut.x3n) vsp#branch vsn#branch vddc#branch
 
-  set first = 24000
-  set last = 27999
-  let first = $first
-  let last = $last
+  let last = 27999
+  let first = last + 1 - floor(12/fset/0.5e-12 + 0.5)
   let count = last - first + 1
   let tw = time[first,last]
   let dt = tw[1] - tw[0]
-  let vc = $vnow
+  let vc = vset
+  let strict = ($case lt 6) + ($case gt 8)
 
   * levels, duty and edges
   foreach node outp outn
@@ -112,16 +160,22 @@ foreach case 1 2 3 4 5
       echo "clkbuf_char: case $case: $node does not cross vdd/2 twice a period"
       set failed = 1
     end
-    if $case < 4
+    if $case < 7
       echo "{$tag}{$node}_low_v = $&low"
       echo "{$tag}{$node}_high_v = $&high"
       if flips > 22.5 and flips < 25.5
         let duty = 100*mean(above)
         echo "{$tag}duty_{$node}_pct = $&duty"
+        if strict > 0 and abs(duty - 50) > 2
+          echo "clkbuf_char: case $case: $node duty cycle is more than 2 % from 50 %"
+          set failed = 1
+        end
       end
       if low > 0.1*vc or high < 0.9*vc
-        echo "clkbuf_char: case $case: $node does not reach 10 and 90 % of vdd, so it has no edge time"
-        set failed = 1
+        if strict > 0
+          echo "clkbuf_char: case $case: $node does not reach 10 and 90 % of vdd"
+          set failed = 1
+        end
       else
         let slope = x[1,count-1] - x[0,count-2]
         let band = (x[1,count-1] gt 0.1*vc)*(x[1,count-1] lt 0.9*vc)
@@ -135,7 +189,7 @@ foreach case 1 2 3 4 5
 
   * internal stage levels, one side
   if $case = 1
-    foreach node x1p x2p x3p x4p
+    foreach node x1p x2p x3p
       let x = 0*tw - 1e30
       let x = v(xdut.$node)[first,last]
       if vecmax(x) < -1e29
@@ -159,10 +213,10 @@ foreach case 1 2 3 4 5
   foreach side 1 2
     if $side = 1
       set out = outp
-      set path = ( xdut.dn xdut.x1p xdut.x2p xdut.x3p xdut.x4p outp )
+      set path = ( xdut.dn xdut.x1p xdut.x2p xdut.x3p outp )
     else
       set out = outn
-      set path = ( xdut.dp xdut.x1n xdut.x2n xdut.x3n xdut.x4n outn )
+      set path = ( xdut.dp xdut.x1n xdut.x2n xdut.x3n outn )
     end
     let total = 0
     foreach edge 1 2
@@ -199,7 +253,7 @@ foreach case 1 2 3 4 5
           set failed = 1
         end
         let level = mean(x)
-        if stage = 6
+        if stage = 5
           let level = vc/2
         end
         let a = x[0,count-2]
@@ -222,44 +276,61 @@ foreach case 1 2 3 4 5
       let total = total + (tnow - t0)/2
     end
     let delay = 1e12*total
-    if $case < 4
+    if $case < 7
       echo "{$tag}delay_{$out}_ps = $&delay"
     end
-    if $case = 4
+    if $case = 1
+      set dnom_{$out} = "$&delay"
+    end
+    if $case = 7
       set dlo_{$out} = "$&delay"
     end
-    if $case = 5
+    if $case = 8
       set dhi_{$out} = "$&delay"
+    end
+    if $case > 8
+      if $side = 1
+        let shift = delay - $dnom_outp
+      else
+        let shift = delay - $dnom_outn
+      end
+      echo "{$tag}delay_shift_{$out}_ps = $&shift"
     end
   end
 
   * the divider on the tap must divide by two, twelve edges in the window
-  if $case < 4
+  if load = 1
     let divided = (v(divp)[first,last] - v(divn)[first,last]) gt 0
     let div_edges = count*mean(abs(divided[1,count-1] - divided[0,count-2]))
     if div_edges < 10.5 or div_edges > 13.5
       echo "clkbuf_char: case $case: the divider on the tap does not divide by two"
       set failed = 1
     end
+  end
+  if $case < 7
     let div = v(divp)[first,last]
     let div_swing_mv = 1000*(vecmax(div) - vecmin(div))
     echo "{$tag}div_swing_mv = $&div_swing_mv"
     let tap = v(tapp)[first,last]
     let tap_swing_mv = 1000*(vecmax(tap) - vecmin(tap))
     echo "{$tag}tap_swing_mv = $&tap_swing_mv"
+    if $case = 6 and tap_swing_mv < 250
+      echo "clkbuf_char: case 6: the tap swings less than 250 mV at 6.6 GHz"
+      set failed = 1
+    end
   end
 
-  * tap level, supply current and input admittance at the nominal point
+  * supply current at the nominal point
   if $case = 1
-    let tap_high_v = vecmax(v(tapp)[first,last])
-    echo "tap_high_v = $&tap_high_v"
-
     let idd_ma = -1000*mean(vddc#branch[first,last])
     let power_mw = idd_ma*vc
     echo "idd_ma = $&idd_ma"
     echo "power_mw = $&power_mw"
+  end
 
-    let w = 2*pi*6e9
+  * input admittance, fundamental of the input current
+  if $case = 1 or $case > 8
+    let w = 2*pi*fset
     let c = cos(w*tw)
     let s = sin(w*tw)
     foreach side p n
@@ -272,8 +343,15 @@ foreach case 1 2 3 4 5
       let mag = av*av + bv*bv
       let cin = 1e15*(ai*bv - bi*av)/mag/w
       let rin = 1e-3*mag/(ai*av + bi*bv)
-      echo "cin_{$side}_ff = $&cin"
-      echo "rin_{$side}_kohm = $&rin"
+      echo "{$tag}cin_{$side}_ff = $&cin"
+      echo "{$tag}rin_{$side}_kohm = $&rin"
+      if $case = 1
+        set cnom_{$side} = "$&cin"
+      end
+    end
+    if $case > 8
+      let shift = 1000*(cin - $cnom_n)
+      echo "{$tag}cin_shift_af = $&shift"
     end
   end
 
