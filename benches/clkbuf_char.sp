@@ -19,10 +19,13 @@ rsn sn inn 100
 xdut inp inn outp outn tapp tapn ibias vbcm vddc 0 clkbuf
 
 * LOADS
-* rtp and rtn connect the divider. The tap-load cases open them and connect the
+* cwtp and cwtn are the macro's 100 um route from the tap to the divider. rtp
+* and rtn connect the divider. The tap-load cases open them and connect the
 * dummy capacitors (the load proposed for the Q buffer's tap) through rdp and rdn.
 cloadp outp 0 150f
 cloadn outn 0 150f
+cwtp tapp 0 15f
+cwtn tapn 0 15f
 rtp tapp tdp 1m
 rtn tapn tdn 1m
 vddl vddl 0 {vdd}
@@ -71,7 +74,7 @@ echo "rin_smallsignal_kohm = $&rin_ss_kohm"
 *   2, 3  drive of 0.30 and 0.55 V
 *   4-6   5.5, 6.15 and 6.6 GHz
 *   7, 8  the cell's vdd 50 mV down and up, for the delay slope
-*   9, 10 the tap on the dummy capacitors, then open
+*   9, 10 the tap on the dummy capacitors, then on its route alone
 * Full swing and duty are required from 5.5 to 6.15 GHz, the top of the
 * specification's tuning range. At 6.6 GHz the divider must still divide on at
 * least 250 mV of tap swing, and the output levels are only printed.

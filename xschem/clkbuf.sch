@@ -37,11 +37,11 @@ T {12 um keeps the tail out of triode at vbcm 1.0 V, slow corner} 500 585 0 0 0.
 C {sg13g2_pr/rppd.sym} 1120 540 0 0 {name=RLP w=2u l=5.06u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 510 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1120 570 0 1 {name=l18 lab=dp}
-T {720 ohm, drain swing for stage A} 1060 585 0 0 0.2 0.2 {}
+T {690 ohm, the drain swing for stage A} 1060 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 540 0 0 {name=RLN w=2u l=5.06u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 510 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1680 570 0 1 {name=l20 lab=dn}
-T {720 ohm, drain swing for stage A} 1620 585 0 0 0.2 0.2 {}
+T {690 ohm, the drain swing for stage A} 1620 585 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MT l=0.3u w=8u ng=2 m=22 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} -20 800 0 0 {name=l22 lab=ibias}
@@ -144,21 +144,21 @@ C {lab_pin.sym} 1660 2660 0 0 {name=l78 lab=g3pp}
 C {lab_pin.sym} 1700 2630 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1700 2660 0 1 {name=l80 lab=vdd}
 T {16 fingers of MB2, 800 uA} 1620 2705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2920 0 0 {name=CD_P model=cap_cmim w=29.4u l=29.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2920 0 0 {name=CD_P model=cap_cmim w=30.6u l=30.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2890 0 1 {name=l81 lab=g4p}
 C {lab_pin.sym} 0 2950 0 1 {name=l82 lab=x3p}
-T {1.32 pF, about fifteen times the driver gate} -60 2965 0 0 0.2 0.2 {}
+T {1.43 pF, about fifteen times the driver gate} -60 2965 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 2920 0 0 {name=RFD_P w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 2890 0 1 {name=l83 lab=g4p}
 C {lab_pin.sym} 560 2950 0 1 {name=l84 lab=outp}
 T {10 kohm, holds the driver at its own trip point} 500 2965 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2920 0 0 {name=MDN_P l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 2920 0 0 {name=MDN_P l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 2890 0 1 {name=l85 lab=outp}
 C {lab_pin.sym} 1100 2920 0 0 {name=l86 lab=g4p}
 C {lab_pin.sym} 1140 2950 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1140 2920 0 1 {name=l88 lab=vss}
 T {driver for 150 fF and the tap} 1060 2965 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2920 0 0 {name=MDP_P l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2920 0 0 {name=MDP_P l=0.13u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 2950 0 1 {name=l89 lab=outp}
 C {lab_pin.sym} 1660 2920 0 0 {name=l90 lab=g4p}
 C {lab_pin.sym} 1700 2890 0 1 {name=l91 lab=vdd}
@@ -241,35 +241,35 @@ C {lab_pin.sym} 1660 4240 0 0 {name=l134 lab=g3pn}
 C {lab_pin.sym} 1700 4210 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 1700 4240 0 1 {name=l136 lab=vdd}
 T {16 fingers of MB2, 800 uA} 1620 4285 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4500 0 0 {name=CD_N model=cap_cmim w=29.4u l=29.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 4500 0 0 {name=CD_N model=cap_cmim w=30.6u l=30.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 4470 0 1 {name=l137 lab=g4n}
 C {lab_pin.sym} 0 4530 0 1 {name=l138 lab=x3n}
-T {1.32 pF, about fifteen times the driver gate} -60 4545 0 0 0.2 0.2 {}
+T {1.43 pF, about fifteen times the driver gate} -60 4545 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 560 4500 0 0 {name=RFD_N w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 4470 0 1 {name=l139 lab=g4n}
 C {lab_pin.sym} 560 4530 0 1 {name=l140 lab=outn}
 T {10 kohm, holds the driver at its own trip point} 500 4545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 4500 0 0 {name=MDN_N l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 4500 0 0 {name=MDN_N l=0.13u w=26u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 4470 0 1 {name=l141 lab=outn}
 C {lab_pin.sym} 1100 4500 0 0 {name=l142 lab=g4n}
 C {lab_pin.sym} 1140 4530 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 1140 4500 0 1 {name=l144 lab=vss}
 T {driver for 150 fF and the tap} 1060 4545 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 4500 0 0 {name=MDP_N l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 4500 0 0 {name=MDP_N l=0.13u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 4530 0 1 {name=l145 lab=outn}
 C {lab_pin.sym} 1660 4500 0 0 {name=l146 lab=g4n}
 C {lab_pin.sym} 1700 4470 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1700 4500 0 1 {name=l148 lab=vdd}
 T {twice the NMOS} 1620 4545 0 0 0.2 0.2 {}
 T {DIVIDER TAP} 0 4920 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5040 0 0 {name=CTP model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 5040 0 0 {name=CTP model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 5010 0 1 {name=l149 lab=tapp}
 C {lab_pin.sym} 0 5070 0 1 {name=l150 lab=outp}
-T {23 fF from the driver, about a third of its swing on the divider} -60 5085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 5040 0 0 {name=CTN model=cap_cmim w=3.9u l=3.9u m=1 spiceprefix=X}
+T {30 fF from the driver, about a third of its swing on the divider and its route} -60 5085 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 560 5040 0 0 {name=CTN model=cap_cmim w=4.4u l=4.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 560 5010 0 1 {name=l151 lab=tapn}
 C {lab_pin.sym} 560 5070 0 1 {name=l152 lab=outn}
-T {23 fF from the driver, about a third of its swing on the divider} 500 5085 0 0 0.2 0.2 {}
+T {30 fF from the driver, about a third of its swing on the divider and its route} 500 5085 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1120 5040 0 0 {name=RTP w=0.5u l=58.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 5010 0 1 {name=l153 lab=tapp}
 C {lab_pin.sym} 1120 5070 0 1 {name=l154 lab=vss}

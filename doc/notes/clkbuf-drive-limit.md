@@ -25,6 +25,6 @@ The CML-to-CMOS stage and the drivers now run from vdd, and the cell has no vclk
 
 ## Consequences for the rest of the design
 
-- The supply-ripple budget no longer has the 20 dB of vreg in front of the clock drivers. The delay of clkbuf falls by 100 to 135 ps per volt of vdd across the corners (note: clkbuf design), so 20 mV pp at 10 MHz moves both phases by up to 2.7 ps pp. With the oscillator's 1.5 ps that is 4.0 to 4.2 ps pp before the dividers and the PFD, against a limit of 4 ps pp. Most of it is common to the four phases, since clkbuf I and Q see the same vdd.
-- The converter and the drivers draw about 9.9 mW of the cell's 11.55 mW at typical, so the two instances take about 23 mW against the 12 mW that the power budget gave the clkbuf stages on vdd and vclk together (note: clkbuf power).
+- The supply-ripple budget no longer has the 20 dB of vreg in front of the clock drivers. The delay of the five-stage cell fell by 105 to 130 ps per volt of vdd across the corners, so 20 mV pp at 10 MHz moved both phases by up to 2.7 ps pp, and with the oscillator's 1.5 ps that came to 4.0 to 4.2 ps pp before the dividers and the PFD, against a limit of 4 ps pp. The four-stage cell falls by 59 to 78 ps/V (note: clkbuf design), which gives 1.2 to 1.6 ps pp and 2.7 to 3.1 ps pp with the oscillator. Most of it is common to the four phases, since clkbuf I and Q see the same vdd.
+- The converter and the drivers draw about 9.9 mW of the five-stage cell's 11.55 mW at typical, and about 9.2 mW of the four-stage cell's 10.49 mW, so the two instances take about 21 mW against the 12 mW that the power budget gave the clkbuf stages on vdd and vclk together (note: clkbuf power).
 - vreg keeps only div6_tspc and the PFD as load. Near 1 mA its rejection at 10 MHz was 17 to 20 dB (note: vreg rejection).

@@ -2,53 +2,44 @@
 
 ## What failed
 
-We set out to bring one clkbuf from 11.97 mW to 9.5 mW at typical, so that two instances leave room under the specification's 40 mW for the macro. The best cell we found that still passes bench clkbuf_char at all three corners draws 11.55 mW (schematic, typ_1p20V_27C). That is 0.42 mW less per instance, and 2.05 mW short of the target.
+One clkbuf should draw at most 9.5 mW at typical, so that two instances and the rest of the macro come under 36 mW with room to spare. The five-stage cell drew 11.55 mW with 0.28 V of drive, and 11.65 mW in the present bench at 0.40 V (schematic, clkbuf_char, typ_1p20V_27C). The best cell we found that passes clkbuf_char at all three corners draws 10.49 mW, 0.99 mW over the target. The three attempts are recorded below, with the other ideas that we measured.
 
-A first trim reached 11.50 mW (MAP cut to 8 fingers, larger coupling capacitors into stages A and B, the MAN, MBN, RL and RD changes described below, stage C at 11 um and stage D at 14 um). It passed at typical and at 0.28 V of drive at the slow corner, but with 0.20 V of drive at the slow corner outp only reached 1.024 V, under the 90 % level of 1.026 V, so the bench failed.
+Unless a line says otherwise, the figures come from scratch decks built like clkbuf_char (schematic, 0.40 V of drive, 6.0 GHz), and the slow corner's output levels are given as low and high in percent of vdd. Full swing needs at most 10 and at least 90 %.
 
 ## Cause
 
-At the slow corner the output is close to a full-amplitude sine. The 10 to 90 % time of a sine is 0.295 of its period, 49 ps at 6 GHz, so the 60 ps limit leaves almost nothing between the edge and the swing. Every cut that lowers the chain's gain at the slow corner shows up at once as a slower edge, or as a low level that leaves the 10 % band with 0.20 V of drive. The start cell had 3.6 ps of edge margin and 9 mV of band margin there.
+At the slow corner an inverter has almost no gain at 6 GHz. In a chain of identical, AC-coupled, self-biased inverters (4 and 8 um) at the slow corner, each loaded with extra gates, the swing grows from 0.82 to 0.99 V pp over seven stages at a fanout of 1.0, decays from 0.70 to 0.43 V pp at a fanout of 1.3, and dies out at 2. The path from the CML drain (about 0.4 V pp) to the driver of a 150 fF load therefore needs class-A stages, whose gain is set by their bias current, or many stages at a fanout near 1. At typical both kinds cost their full current: a class-A stage draws its bias at every corner, and an inverter chain's current is mostly C V f of its own gates, which the process does not change.
 
-At typical the same chain has gain to spare, and the excess goes into crowbar current. With no drive at all, stages C, D and E draw 0.57, 0.75 and 1.06 mA (both phases) at typical, against 0.37, 0.49 and 0.67 mA at the slow corner, because each sits at its own trip point. The class-A stages A and B draw about 1.9 mA at every corner, and the CML stage 1.3 mA. The two 150 fF loads alone take 2.6 mW.
+## Attempt 1: fewer stages, class-A predriver
 
-We measured each knob alone against the start cell in a scratch deck with a separate supply for each stage (schematic, 0.28 V drive).
+A class-A stage biased like stage A gains more at the slow corner than an inverter of the same size for the same power. Five-stage cell with its inverters C and D turned into class-A stages (0.28 V drive): 11.69 mW, slow corner 6.7 and 96.6 % at 6.0 GHz and 12.4 and 90.9 % at 6.6 GHz, against 5.6 and 95.5 % and 15.2 and 86.4 % for the plain cell. One stage could then go.
 
-| change | power at typical (mW) | slow rise outp (ps) |
+| variant | power at typical (mW) | slow corner, 6.0 GHz |
 |---|---|---|
-| start cell | 11.97 | 56.4 |
-| tail 24 units, loads scaled up | 11.74 | 57.9, tap 239 mV |
-| MBN 6 um | 11.76 | 61.7 |
-| driver 18 and 36 um | 11.53 | 61.7 |
-| predriver 13 and 26 um | 11.63 | 60.1 |
-| stage C 10 and 20 um | 11.73 | 60.5 |
-| MAP 8 fingers | 11.67 | 59.1 |
-| MAP 7 fingers | 11.48 | 63.0 |
-| stages C and D at 0.75 of their size | 11.16 | 68.8, low level 0.136 V |
+| stage A, class-A predriver, AC-coupled driver (0.28 V drive) | 7.4 to 8.5 | 20 to 23 and 78 to 81 % |
+| A, B, class-A predriver, AC-coupled driver, tap on the CML load, after a search over nine sizes (0.30 V drive) | 10.39 | 8.0 and 93.3 % |
+| the same with the tap on the outputs, the present cell (0.30 V drive) | 10.49 | 8.4 and 92.2 % |
 
-Each knob costs 10 to 17 ps of slow-corner edge for every milliwatt it saves, and cutting MAP also loses the 0.20 V case. Removing a stage does not help either.
+The present cell's remaining margin costs about 0.1 mW at typical for each 5 mV at the slow corner.
 
-| variant | power at typical (mW) | slow corner outp |
-|---|---|---|
-| stage C removed, stage B 8 and 16 um | 10.00 | 0.125 to 1.020 V, 83 ps |
-| stage C removed, stage B 12 and 24 um | 10.48 | 0.094 to 1.048 V, 67 ps |
-| stage B removed | 9.80 | 0.146 to 0.924 V, 83 ps |
+## Attempt 2: a current-limited supply for the inverters
+
+Stages C and D of the five-stage cell ran from a rail fed by a PMOS current source from vbp, with 4 pF of cap_cmim on the rail and the driver AC-coupled on vdd. The idea was that the rail would sag at typical, where the inverters are fast, and stay near vdd at the slow corner. With a 2.5 mA source the cell drew 9.49 mW at typical, but the slow corner fell to 20.0 and 81.1 %. With 3.5 mA it drew 10.35 mW and gave 15.6 and 84.4 %. The rail settled at 0.93 and 0.96 V at typical and slow with the smaller source and at 1.02 V at both corners with the larger one. The chain's current is mostly C V f, so the rail has nothing to take back at typical.
+
+## Attempt 3: an inverter on the tank
+
+Without a CML stage, an inverter took its gate straight from the tank through 150 fF, biased from a replica inverter through 40 kohm. Its Miller current, which cut the tank's parallel resistance to 2.5 kohm, was cancelled by 10 fF from each gate to the opposite phase's output (14.6 kohm after). Three stages (10/20, 14/28 and 20/40 um) drew 6.5 to 6.7 mW at typical, but the slow corner gave 20 to 26 and 77 to 83 %. Five stages (the tank inverter, A, B, a class-A predriver and the driver) drew 10.25 mW and passed the slow corner. We dropped it because each primary then carries 42.7 fF, 21 fF more than today, and that capacitance follows vdd by 8.4 fF/V against -2.3 fF/V for the CML input. Scaled from the band step (about 30 MHz for 4.6 fF on every winding), that is about 14 MHz/V of pushing, against -4 MHz/V from the CML input, and the pushing is already at the specification's limit.
+
+## Other ideas measured
+
+- Cross-coupled inverters between outp and outn (4 to 8 um NMOS): 0.7 mW more, and at 6 to 8 um the outputs latch at the slow corner (duty 74 and 27 % at 6.6 GHz).
+- A CML stage with PMOS current-source loads driving a 10/20 um inverter and the driver: 6.1 mW at typical, slow corner 34 and 73 %.
+- A beta-multiplier bias for the class-A stages, so that they draw less at typical: with rppd in the multiplier the current at the slow corner came out only 9 % above typical, because rppd is 10 % higher in the slow corner's resistor model.
 
 ## Fix
 
-Two changes give back some slow-corner gain for nearly no power. MAN and MBN are 10 um instead of 8 um, and RL and RD are 384 and 177 ohm instead of 358 and 140 ohm. In the scratch deck each of them alone shortened the slow-corner edge at 0.20 V of drive by 3 to 4 ps, and the new RL and RD also shortened it by 1.3 ps at 0.28 V. We spent that gain on smaller inverters: stage C is 11 and 22 um, the predriver 14 and 28 um, and the driver 20 and 40 um. The transistor count stays at 26. At 11.55 mW two instances and the other blocks (QVCO 10.6 mW, dividers about 4 mW, the rest about 2 mW) come to about 39.7 mW.
-
-The price is margin at the slow corner (bench clkbuf_char, schematic).
-
-| figure | start cell | present cell |
-|---|---|---|
-| power at typical (mW) | 11.97 | 11.55 |
-| rise, fall at the slow corner (ps) | 56.4, 55.3 | 59.1, 57.5 |
-| duty outp, outn at the slow corner (%) | 51.5, 51.8 | 51.3, 51.3 |
-| 0.20 V drive, outn low at the slow corner (V) | 0.105 | 0.109 |
-| tap swing, typical and slow (mV) | 263, 253 | 257, 244 |
-| input parallel resistance at typical (kohm) | 7.53 | 7.21 |
+The present cell (note: clkbuf design) keeps the CML stage, stages A and B, and a class-A predriver, and its driver is AC-coupled. It draws 10.49 mW at typical, 8.13 mW at the slow corner and 12.41 mW at the fast corner (bench clkbuf_char, schematic), 1.16 mW less than the five-stage cell in the same bench. It also moves the divider tap to the outputs, after which the Q buffer's tap needs only two capacitors instead of a working div2_cml, which draws 1.66 mW at typical (note: clkbuf tap load). Two buffers at 10.49 mW and a capacitor dummy would take the macro from 39.5 to about 35.5 mW at typical. That is an estimate from the block figures, not a loop run.
 
 ## Still open
 
-Any further saving with this topology must come out of the slow-corner edge or the 0.20 V drive case. Reaching 9.5 mW needs a different trade at the system level, such as a smaller load per phase, or a slower edge and a narrower drive range at the slow corner. We have not shown that a looser edge limit alone would be enough, because the variants near 10 mW also leave the 10 % band.
+Reaching 9.5 mW needs a trade outside this cell, such as a smaller load per phase or full swing at the slow corner only at 6.0 GHz. Spending the slow corner's remaining margin of about 15 mV would give back about 0.3 mW, which still leaves the cell above the target.

@@ -21,6 +21,6 @@ Stages A and B of the converter run their NMOS and PMOS at separate gate bias, a
 
 ## Still open
 
-- At the slow corner stage A, a class-A amplifier, swings 0.35 to 0.96 V and stage B 0.07 to 0.91 V. The inverter stages C and D reach 0.10 to 1.00 V and 0.07 to 1.05 V (bench clkbuf_char, schematic, 0.28 V drive).
-- The cell draws 11.55 mW at typical (note: clkbuf power). The same structure with smaller stages drew 10 mW and gave 0.16 to 0.99 V at the slow corner, which is not full swing. Each knob we tried (tail current, converter current, inverter sizes) bought 15 to 25 mV at the slow corner for 0.3 to 1 mW at typical.
-- The delay slope on vdd (130 ps/V at typical) comes from the five CMOS stages. Any version with fewer stages lost its swing at the slow corner.
+- The four-stage cell keeps stages A and B, and its predriver C is built like stage A (note: clkbuf design). At the slow corner with 0.40 V of drive stage A swings 0.25 to 0.99 V, stage B 0.06 to 0.95 V and stage C 0.14 to 1.06 V, and the outputs 0.08 to 1.06 V (bench clkbuf_char, schematic).
+- The cell draws 10.49 mW at typical, above the 9.5 mW target (note: clkbuf power). At the slow corner its levels clear the 10 and 90 % bands by 13 and 18 mV at 6.15 GHz with 0.40 V of drive, and by 18 and 25 mV at 6.0 GHz with 0.30 V. Each further 0.1 mW at typical is worth about 5 mV there.
+- At the slow corner the outputs are full swing up to about 6.2 GHz. At 6.6 GHz they reach 0.16 to 0.98 V, which the product does not use (note: clkbuf design).
