@@ -102,6 +102,19 @@ With vbcm at 0.98 V the tail keeps 74 mV above Vdsat at the slow corner and the 
 
 The bench's drive range, 0.30 to 0.55 V, brackets the tank's own 0.44 to 0.53 V (note: clkbuf tank amplitude). At 0.55 V the input gate peaks at 1.45 V with a Vgs of at most 1.08 V (note: clkbuf input bias).
 
+## Crossings
+
+A scratch copy of clkbuf_char was run once outside the project's corners (schematic, 1.14 V, 15 fF of route on the tap). The class-A stages follow the reference current, so each crossing was also run with the current that the bias block gives there (note: bias design).
+
+| crossing, reference current | 6.0 GHz, 0.40 V: outp low, high (V), duty (%) | 6.15 GHz, 0.30 V: outp low, high (V), duty (%) |
+|---|---|---|
+| ss, -40 C, 50 uA | 0.030, 1.127, 52.4 | 0.059, 1.098, 52.1 |
+| ss, -40 C, 36 uA | 0.085, 1.072, 52.0 | 0.135, 1.017, 51.6 |
+| ff, 125 C, 50 uA | -0.007, 1.158, 51.0 | -0.001, 1.153, 51.0 |
+| ff, 125 C, 75 uA | -0.010, 1.165, 50.8 | -0.006, 1.160, 50.9 |
+
+Slow and cold with 36 uA the outputs miss full swing at 6.15 GHz with 0.30 V of drive, and with 50 uA the duty cycle sits 2.4 % above 50 %, close to the specification's 53 % before any mismatch. The five-stage cell gave 47.1 and 41.5 % duty in the two 36 uA cases. The divider divides in every case.
+
 ## Input load seen by the tank
 
 At 6 GHz each input presents 21.93 fF in parallel with 7.77 kohm at typical (large signal, fundamental of the input current over twelve periods, 0.40 V drive). The slow corner gives 21.77 fF and 7.75 kohm, and the fast corner 22.14 fF and 7.88 kohm. The two inputs agree to 0.01 fF. The small-signal figures are 24.1 fF and 5.7 kohm at typical. The five-stage cell gave 21.28 fF and 8.33 kohm in the same bench, so the new cell adds 0.65 fF and about 7 % more loss. The tune bench at the slow corner, run with the present CML stage and converter front end, moved by about 1 MHz at both ends of the range (5.3253 and 6.2779 GHz against 5.3261 and 6.2792 GHz), and the smallest tank amplitude stayed at 0.441 V, so the loop's band presets stand.
