@@ -2,7 +2,7 @@ Kisqua closed loop on transistors, probed: detector, pump, filter and rails
 
 .include $ROOT/spice/transformer.spice
 .include $ROOT/spice/qvco.spice
-.include $ROOT/benches/probe/kisqua_probe.spice
+.include $ROOT/spice/kisqua.spice
 
 * PRESETS
 * Band codes per corner, picked so that lock falls near mid-window in this bench's pre-runs. The
@@ -124,7 +124,7 @@ ik1q xdut.n1q xdut.p1q pwl(0 {kick} 1p 0)
 
 .options method=trap
 .save v(ref) v(fb) v(xdut.p1i) v(xdut.n1i) v(xdut.vtune) v(xdut.vclk) i(vvdd) v(vdd)
-.save v(xdut.xlf.zero) i(v.xdut.vpump) v(xdut.cpout) v(xdut.vbvar)
+.save v(xdut.xlf.zero) v(xdut.vbvar)
 .save v(xdut.xpfd.refc) v(xdut.xpfd.fbc) v(xdut.xpfd.qu) v(xdut.xpfd.qd) v(xdut.xpfd.rstb)
 .save v(xdut.up) v(xdut.upb) v(xdut.dn) v(xdut.dnb)
 .save v(xdut.xcp.sp) v(xdut.xcp.sn) v(xdut.xcp.dum) v(xdut.xcp.pg) v(xdut.xcp.ng) v(xdut.xcp.x)
@@ -259,7 +259,6 @@ let ivdd = -i(vvdd)
 let vdd = v(vdd)
 wrdata loop.txt ref fb vco vtune vclk ivdd vdd
 let zero = v(xdut.xlf.zero)
-let ipump = i(v.xdut.vpump)
 let refc = v(xdut.xpfd.refc)
 let fbc = v(xdut.xpfd.fbc)
 let qu = v(xdut.xpfd.qu)
@@ -278,6 +277,6 @@ let xr = v(xdut.xcp.x)
 let clk6 = v(xdut.xdiv6.clk)
 let vref = v(xdut.vref)
 let vbvar = v(xdut.vbvar)
-wrdata probe.txt zero ipump refc fbc qu qd rstb up upb dn dnb sp sn dum pg ng xr clk6 vref vbvar
+wrdata probe.txt zero refc fbc qu qd rstb up upb dn dnb sp sn dum pg ng xr clk6 vref vbvar
 .endc
 .end

@@ -20,7 +20,8 @@ xbufq p1q n1q q_p q_n tapqp tapqn ib_bufq vbcm vdd vss clkbuf
 * FEEDBACK DIVIDER
 xdiv1 tapip tapin d3p d3n ib_div1 vdd vss div2_cml
 xdiv2 d3p d3n d15p d15n ib_div2 vdd vss div2_cml
-xdummy tapqp tapqn dummyp dummyn ib_dummy vdd vss div2_cml
+xcdummyp tapqp vss cap_cmim w=4.8u l=4.8u m=1
+xcdummyn tapqn vss cap_cmim w=4.8u l=4.8u m=1
 xdiv6 d15p d15n fb div_rst_n vclk vss div6_tspc
 
 * DETECTOR, PUMP AND FILTER
