@@ -7,7 +7,7 @@ Kisqua closed loop on transistors, started near lock
 * PRESETS
 * Band codes per corner, picked so that lock falls near mid-window in this bench's pre-runs. The
 * macro's own loads put the ring about 20 MHz below the tune bench. vdd tells the corners apart.
-.param band_typ=12 band_slow=7 band_fast=19
+.param band_typ=12 band_slow=7 band_fast=18
 .param band = {vdd < 1.17 ? band_slow : (vdd > 1.23 ? band_fast : band_typ)}
 .param trim = 32
 .param vt0 = 0.6
