@@ -2,17 +2,16 @@
 
 ## What failed
 
-After div6_tspc was reworked, several operating points of vreg_char stopped converging (schematic, the same vreg). At typical the operating point of the 10 MHz ripple run failed, and before the change below so did the en-low sweep and the loop case with the clock stages at rest. At the fast corner the ripple run, the dropout, line and load-regulation sweeps and the loop case at 1 mA more failed. ngspice reports "Transient op failed, timestep too small" after gmin and source stepping.
+After div6_tspc was reworked, several analyses of vreg_char stopped converging with the cell before the rebuild (schematic). At typical the operating point of the 10 MHz ripple run failed, and at the fast corner so did the dropout, line and load-regulation sweeps and the loop case at 1 mA more. ngspice reported "Transient op failed, timestep too small" after gmin and source stepping, with NaN on every node. A 1 Gohm rshunt on every node cured some of the cases but not the ripple run.
 
 ## Cause
 
-The counter's clocked nodes have no DC path while the clocks are parked, so the operating point depends on the solver's path. Without rshunt even the first operating point of the deck failed at typical. With it, the first operating point and the en-low and at-rest cases converge, but the ripple run still does not.
+The rewritten bench (div6_tspc fed by a div2_cml, the rebuilt regulator) failed the same way at typical, with NaN on every node in the first operating point. It converged as soon as either of the bench's two behavioural sources was taken out: en, made as v(vddr) times a control voltage, or the load conductance bld. Together they defeat gmin and source stepping. The counter's floating nodes were not the cause, because it is held in reset for the operating point.
 
 ## Fix
 
-- 1 Gohm from every node to ground (rshunt), which cured the en-low and at-rest cases at typical.
-- The en-low figures are read from the first microsecond of the start-up run, whose operating point has en low and converges.
-- The ripple run is the first analysis of the deck, so it starts from a fresh load of the circuit.
-- Every sweep and the ripple run check that they ran to the end. After a failed analysis these checks did not always fire, but the ngspice errors and the empty figures still fail the run.
+- en comes from a kit inverter (sg13g2_inv_1) on the regulator's supply, as a CMOS gate on vdd drives it in the macro.
+- rshunt is gone.
+- Every analysis starts from reset, and each sweep and transient checks that it ran to its end.
 
-The ripple run at typical and fast and the sweeps at the fast corner still fail with the present div6_tspc netlist. A .nodeset on the counter's internal nodes in vreg_char is the next thing to try.
+vreg_char converges and prints every figure at the three corners (vreg-design).

@@ -6,17 +6,12 @@ With the clkbuf drivers on vclk (about 7 mA at 0.95 V), vreg rejected a 10 MHz r
 
 ## Cause
 
-Above the loop bandwidth the pass device acts as a current source, and the ripple divides between its output resistance and the impedance on vclk. At 7 mA the 100 pF of decoupling and the load together were about 107 ohm at 10 MHz, so the pass device needed roughly 1 kohm. With 0.19 V across it at the slow corner it sat in triode at about 100 ohm, whatever its width, and a slow amplifier has no loop gain left at 10 MHz to make up the difference.
+Above the loop bandwidth the pass device acted as a current source, and the ripple divided between its output resistance and the impedance on vclk. At 7 mA the 100 pF of decoupling and the load together were about 107 ohm at 10 MHz, so the pass device needed roughly 1 kohm. With 0.19 V across it at the slow corner it sat in triode at about 100 ohm, whatever its width, and a slow amplifier has no loop gain left at 10 MHz to make up the difference.
 
 ## Fix
 
-The clkbuf drivers moved to vdd (see clkbuf-drive-limit), which leaves div6_tspc and pfd on vclk at about 0.3 mA. At that current the pass device runs in weak inversion, where its output resistance stays high with as little as 0.14 V across it (slow corner). We made these changes with the new load:
-
-- vclk was raised to 1.00 V with a divider of five equal rppd units, three in parallel above two in parallel.
-- The pass device became 1200 um / 0.5 um. A wider device couples more of the pg ripple to vclk through its gate-drain overlap.
-- The gate capacitor became 18.8 pF and the vclk decoupling 83 pF (101.8 pF in all, against 141 pF before).
-- The amplifier's tail now follows the load through a replica of the pass device, so the loop stays stable from the clock stages at rest to 1 mA more.
+The clkbuf drivers moved to vdd (see clkbuf-drive-limit), which leaves div6_tspc and pfd on vclk at about 0.3 mA. The regulator was later rebuilt with a fast loop for the divider's load step (see vreg-load-step). Its pass device is the output of a mirror whose diode sits on vdd, so its gate follows vdd at every frequency, and the loop gain is still 3 to 5 at 10 MHz.
 
 ## What is measured now
 
-vreg_char runs div6_tspc at 1.5 GHz and the pfd at 250 MHz on vclk and applies 20 mV pp at 10 MHz to vdd. rejection_tran_db is the ratio of the 10 MHz components of vdd and vclk over three ripple periods, and rejection_ac_db is the .ac figure at the running load. The .ac figure is above 20 dB at all three corners. The results, and the runs in which the transient figure is still missing, are in vreg-design.
+vreg_char runs div6_tspc at 1.5 GHz and the pfd at 250 MHz on vclk and applies 20 mV pp at 10 MHz to vdd. rejection_tran_db is the ratio of the 10 MHz components of vdd and vclk over three ripple periods, and vdd_to_vclk_db is the same transfer with its sign. It is 31.2, 26.5 and 33.2 dB at typical, slow and fast, which leaves 0.55, 0.95 and 0.44 mV pp on vclk. The .ac figures agree within 0.1 dB. The worst .ac rejection from 1 kHz to 1 GHz, 25 to 26 dB at 60 to 100 MHz, lies near the loop's crossover. The other results are in vreg-design.
