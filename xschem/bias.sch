@@ -316,33 +316,52 @@ C {lab_pin.sym} 840 4470 0 0 {name=l172 lab=vss}
 T {2 pF: dominant pole of the vbcm
 amplifier, and it takes the 6 GHz
 kickback from both clkbufs} 800 4485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4440 0 0 {name=MVc l=0.5e-6 w=10e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4410 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 1240 4440 0 0 {name=l174 lab=vref}
-C {lab_pin.sym} 1280 4470 0 1 {name=l175 lab=mvd}
-C {lab_pin.sym} 1280 4440 0 1 {name=l176 lab=vss}
-T {10/0.5 um in weak inversion, gate on vref:
-holds the replica's drain near 0.37 V, one
-Vgs below vref, so vdd does not reach it} 1220 4485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4720 0 0 {name=MV l=0.25e-6 w=1.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 4690 0 1 {name=l177 lab=mvd}
-C {lab_pin.sym} -20 4720 0 0 {name=l178 lab=vref}
-C {lab_pin.sym} 20 4750 0 1 {name=l179 lab=vbvar}
-C {lab_pin.sym} 20 4720 0 1 {name=l180 lab=vss}
-T {replica of the tank varactor:
-sg13_lv_nmos, 0.25 um long like it, body
-on vss. 5 uA in 1.5 um puts its Vgs at the
-middle of the varactor C-V step} -40 4765 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 4720 0 0 {name=MNv l=1e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 4690 0 1 {name=l181 lab=vbvar}
-C {lab_pin.sym} 400 4720 0 0 {name=l182 lab=nb}
-C {lab_pin.sym} 440 4750 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 440 4720 0 1 {name=l184 lab=vss}
-T {5 uA sink for the replica} 380 4765 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 840 4720 0 0 {name=Cv model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 840 4690 0 0 {name=l185 lab=vbvar}
-C {lab_pin.sym} 840 4750 0 0 {name=l186 lab=vss}
-T {2 pF} 800 4765 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4440 0 0 {name=MPvb l=1e-6 w=14e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 4470 0 1 {name=l228 lab=c_vb}
+C {lab_pin.sym} 1240 4440 0 0 {name=l229 lab=pd}
+C {lab_pin.sym} 1280 4410 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 1280 4440 0 1 {name=l231 lab=vdd}
+T {1.4 units, 35 uA: the replicas' 30 uA
+and the share of MFd} 1220 4485 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4720 0 0 {name=MCvb l=0.5e-6 w=14e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4750 0 1 {name=l232 lab=mvd}
+C {lab_pin.sym} -20 4720 0 0 {name=l233 lab=pcas}
+C {lab_pin.sym} 20 4690 0 1 {name=l234 lab=c_vb}
+C {lab_pin.sym} 20 4720 0 1 {name=l235 lab=vdd}
+T {cascode, so the replica current does
+not follow vdd} -40 4765 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 4720 0 0 {name=MV l=0.25e-6 w=1.65e-6 ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 4690 0 1 {name=l177 lab=mvd}
+C {lab_pin.sym} 400 4720 0 0 {name=l178 lab=vref}
+C {lab_pin.sym} 440 4750 0 1 {name=l179 lab=vbvar}
+C {lab_pin.sym} 440 4720 0 1 {name=l180 lab=vss}
+T {replica of the tank varactor, 0.25 um
+long like it, body on vss: ten of 1.65 um at
+about 3 uA each put vbvar one Vgs below
+vref, at the middle of the C-V step} 380 4765 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4720 0 0 {name=MF l=0.2e-6 w=12e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 4690 0 1 {name=l181 lab=vbvar}
+C {lab_pin.sym} 820 4720 0 0 {name=l182 lab=mvd}
+C {lab_pin.sym} 860 4750 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 860 4720 0 1 {name=l184 lab=vss}
+T {shunt of the flipped follower: takes
+the replica current and whatever the load
+returns. Its Vgs at 32 uA holds the
+replica's drain near 0.37 V} 800 4765 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 4720 0 0 {name=MFd l=0.2e-6 w=2e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 4690 0 1 {name=l236 lab=mvd}
+C {lab_pin.sym} 1240 4720 0 0 {name=l237 lab=mvd}
+C {lab_pin.sym} 1280 4750 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 1280 4720 0 1 {name=l239 lab=vss}
+T {a sixth of the width of MF, as a diode: sets the
+impedance at mvd, so the loop gain is
+about nine and vbvar stays the dominant
+pole even with no load} 1220 4765 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5000 0 0 {name=Cv model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 4970 0 0 {name=l185 lab=vbvar}
+C {lab_pin.sym} 0 5030 0 0 {name=l186 lab=vss}
+T {3 pF: keeps the loop damped when vbvar
+drives nothing but its wire} -40 5045 0 0 0.15 0.15 {}
 T {DECOUPLING} 0 5140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 5200 0 0 {name=Cpd model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 5170 0 0 {name=l187 lab=pd}

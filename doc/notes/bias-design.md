@@ -12,7 +12,7 @@ vbcm is 1.00 V from a five-transistor amplifier that holds the tap of an rppd di
 
 At the slow corner MBout has only 0.14 V of Vds, so the mirror runs in weak inversion. Because MBout also sources the divider current, bfb settles about 36 mV below vref, and the divider ratio (1.78) includes that offset. Cb (2 pF) on vbcm is the dominant pole. In a scratch transient of the built netlist a 2 uA step into vbcm moved it by 10 to 15 mV at the three corners with no overshoot, which is a closed-loop output resistance of 5 to 8 kohm. vbcm has no DC load. The 6 GHz kickback from the four clkbuf input gates arrives through 14 kohm each, and Cb is 13 ohm at 6 GHz, so the gate swing is divided by about 1000 before the phases cancel.
 
-vbvar is vref less the Vgs of a replica of the tank varactor (sg13_lv_nmos, 1.5/0.25 um, body on vss) at 5 uA. Its drain sits under a cascode (MVc, 10/0.5 um in weak inversion) whose gate is vref, so the drain stays about 0.37 V, one Vgs below vref, and vdd does not reach it. The drain level matters, because the short replica's Vgs falls with its drain voltage (see bias-vbcm-string-top). The replica's width was set with a copy of the tank's varactor in bias_char: the middle of its C-V step, with the source and drain on vbvar, falls within 9 mV of vref at every corner. vbvar carries 2 pF to vss.
+vbvar is vref less the Vgs of a replica of the tank varactor (sg13_lv_nmos, ten of 1.65/0.25 um, body on vss, about 3 uA each). The replica is the input device of a flipped voltage follower: its gate is vref, its source is vbvar, and MF (12/0.2 um) shunts whatever current the replica does not carry from vbvar to vss, with its gate on the replica's drain mvd. A cascoded 35 uA PMOS source (MPvb, MCvb) feeds mvd, and MFd, a diode a sixth of MF's width, sets the impedance there, so the loop gain is about nine and vbvar stays the dominant pole with 3 pF (Cv) on it. mvd sits near 0.37 V, MF's Vgs at 32 uA, which keeps the short replica's Vgs where the plain follower had it (see bias-vbcm-string-top). The replica's width was set with a copy of the tank's varactor in bias_char: the middle of its C-V step, with the source and drain on vbvar, falls within 9 mV of vref at every corner. The follower replaced a plain source follower whose 5 uA could not hold vbvar against the tank's start (see qvco-settling-vbvar).
 
 ## Enable and start-up
 
@@ -41,21 +41,21 @@ Schematic, bench bias_char. Every current pin sinks into a copy of a receiving d
 | ib_div2 (uA) | 25.6 | 25.5 | 26.8 |
 | vref (V) | 0.617 | 0.613 | 0.616 |
 | vbcm (V) | 1.034 | 1.004 | 1.047 |
-| vbvar (V) | 0.207 | 0.209 | 0.217 |
-| varactor C-V step middle less vref (mV) | 3.8 | 8.8 | -9.1 |
-| supply current (uA) | 487 | 483 | 511 |
-| supply current with en low (nA) | 36.3 | 411 | 5.7 |
+| vbvar (V) | 0.210 | 0.212 | 0.218 |
+| varactor C-V step middle less vref (mV) | 5.8 | 7.5 | -8.7 |
+| supply current (uA) | 519 | 515 | 545 |
+| supply current with en low (nA) | 36.3 | 413 | 5.7 |
 | ib_cp with en low (nA) | 0.05 | 4.28 | 0.03 |
 | output compliance, ib_cp within 2 % (V) | 0.88 | 0.77 | 0.97 |
 | ib_feed and the other 50 uA pins against vdd (%/V) | 0.76 | 1.11 | 0.42 |
 | ib_cp against vdd (%/V) | 0.60 | 0.87 | 0.31 |
 | ib_div2 against vdd (%/V) | 0.79 | 1.17 | 0.45 |
 | vref against vdd (mV/V) | 9.2 | 19.6 | 6.9 |
-| vbvar against vdd (mV/V) | 9.3 | 18.9 | 6.9 |
+| vbvar against vdd (mV/V) | 7.2 | 14.7 | 5.6 |
 | vbcm against vdd (mV/V) | 130 | 274 | 93 |
 | vref ripple (mV pp) | 0.37 | 0.34 | 0.44 |
 | vbcm ripple (mV pp) | 2.2 | 3.6 | 2.0 |
-| vbvar ripple (mV pp) | 0.14 | 0.11 | 0.20 |
+| vbvar ripple (mV pp) | 0.26 | 0.24 | 0.31 |
 | ib_cp ripple (nA pp) | 298 | 269 | 334 |
 | start-up, vdd ramped in 1 ns (ns) | 12 | 19 | 9 |
 | start-up, vdd ramped in 1 us, from the ramp's start (ns) | 773 | 890 | 694 |
@@ -63,7 +63,7 @@ Schematic, bench bias_char. Every current pin sinks into a copy of a receiving d
 | largest final error of the five starts, ib_cp (%) | 0.0000 | 0.0002 | 0.0001 |
 | largest final error of the five starts, vbcm (mV) | 0.41 | 1.86 | 0.03 |
 
-Supply current includes the 375 uA delivered to the pins and the 30 uA of the vbcm amplifier and divider. Compliance is the highest pin voltage at which ib_cp is within 2 % of its value at 0.5 V. The supply slopes are taken over the corner's own vdd plus and minus 30 mV, with en tied to vdd. The ripple figures are peak to peak for 20 mV peak to peak at 10 MHz on vdd. Start-up times run to 90 % of the final ib_cp, from the start of each supply ramp or from en. The forced states (all gates at the rails either way) settle to the same current and the same vbcm within the stated errors.
+Supply current includes the 375 uA delivered to the pins, the 30 uA of the vbcm amplifier and divider, and the 35 uA of the vbvar follower. The vbvar rows are from the follower (bias_char at the three corners); the other rows were not changed by it. Compliance is the highest pin voltage at which ib_cp is within 2 % of its value at 0.5 V. The supply slopes are taken over the corner's own vdd plus and minus 30 mV, with en tied to vdd. The ripple figures are peak to peak for 20 mV peak to peak at 10 MHz on vdd. Start-up times run to 90 % of the final ib_cp, from the start of each supply ramp or from en. The forced states (all gates at the rails either way) settle to the same current and the same vbcm within the stated errors.
 
 The earlier cell, measured the same way, moved the 50 uA pins by 3.4, 5.2 and 2.2 %/V and vbvar by 34, 119 and 23 mV/V at the typical, slow and fast corners (scratch operating-point runs of its netlist with the bias_char loads). vbvar matters most, because it biases the varactors, the band switches and the trim bank, and the tank moves by about 300 MHz for each volt on vbvar.
 
