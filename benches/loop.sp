@@ -10,7 +10,12 @@ Kisqua closed loop on transistors, started near lock
 .param band_typ=12 band_slow=7 band_fast=18
 .param band = {vdd < 1.17 ? band_slow : (vdd > 1.23 ? band_fast : band_typ)}
 .param trim = 32
+* Lock voltages found by this bench's pre-runs at each corner (schematic); the pre-runs bracket the
+* corner's value and refine the lock voltage wherever it falls outside.
+.param vt_typ=0.629 vt_slow=0.561 vt_fast=0.643
+.param vt_guess = {vdd < 1.17 ? vt_slow : (vdd > 1.23 ? vt_fast : vt_typ)}
 .param vt0 = 0.6
+.csparam vt_guess = {vt_guess}
 .param tref = 1
 .param trel = 1
 .param tedge = 30p
@@ -119,22 +124,32 @@ set wr_vecnames
 
 * LOCK VOLTAGE
 * Reference still, divider in reset and vtune held, so the pump is idle. Each run reads the frequency
-* over 54 cycles once the ring has settled. Two runs give the gain, and up to two more refine the lock
-* voltage until it moves less than 1 mV.
+* over 54 cycles once the ring has settled. The first two runs sit 20 mV either side of the corner's
+* preset and give the lock voltage by interpolation. Where it falls outside their bracket, a run at the
+* new estimate replaces the farther point, up to twice, until the estimate lies within 1 mV of the
+* bracket.
 * Vectors made before a tran stay with its plot, so what the runs share is kept in variables.
+let guess = vt_guess
+set v_a = 0
+set v_b = 0
+set f_a = 0
+set f_b = 0
 set v_lock = 0
-set lock_step = 1
+set outside = 1
 set drift_worst = 0
+set runs = 0
 foreach run 0 1 2 3
   if $run = 0
-    set v_now = 0.5
+    let vn = guess - 0.02
+    set v_now = "$&vn"
   end
   if $run = 1
-    set v_now = 0.7
+    let vn = guess + 0.02
+    set v_now = "$&vn"
   end
   if $run > 1
-    let step_now = abs($lock_step)
-    if step_now < 1m
+    let out_now = $outside
+    if out_now < 1m
       continue
     end
     set v_now = $v_lock
@@ -161,20 +176,41 @@ foreach run 0 1 2 3
   if drift > $drift_worst
     set drift_worst = "$&drift"
   end
+  set runs = "$run"
   if $run = 0
-    set f_low = "$&f_now"
+    set v_a = $v_now
+    set f_a = "$&f_now"
   end
-  if $run = 1
-    let kv = (f_now - $f_low) / 0.2
-    let vl = 0.5 + (24 * 250e6 - $f_low) / kv
+  if $run > 0
+    * the new point replaces the farther of the two, so the pair closes on the lock voltage
+    if $run > 1
+      let d_a = abs($v_a - $v_now)
+      let d_b = abs($v_b - $v_now)
+      if d_a > d_b
+        set v_a = $v_b
+        set f_a = $f_b
+      end
+    end
+    set v_b = $v_now
+    set f_b = "$&f_now"
+    let kv = ($f_b - $f_a) / ($v_b - $v_a)
+    let vl = $v_a + (24 * 250e6 - $f_a) / kv
+    let lo = $v_a
+    let hi = $v_b
+    if lo > hi
+      let lo = $v_b
+      let hi = $v_a
+    end
+    let out_now = 0
+    if vl < lo
+      let out_now = lo - vl
+    end
+    if vl > hi
+      let out_now = vl - hi
+    end
     set kvco_hz = "$&kv"
     set v_lock = "$&vl"
-  end
-  if $run > 1
-    let vl = $v_now + (24 * 250e6 - f_now) / $kvco_hz
-    let st = vl - $v_now
-    set v_lock = "$&vl"
-    set lock_step = "$&st"
+    set outside = "$&out_now"
   end
 end
 let supply_now = v(vdd)[0]
@@ -183,17 +219,19 @@ let kvco_sign = $kvco_hz / abs($kvco_hz)
 let v_lock = $v_lock
 let v_start = v_lock - 0.01 * kvco_sign
 let drift_mv = $drift_worst * 1e3
-let lock_step_mv = $lock_step * 1e3
+let outside_mv = $outside * 1e3
+let lock_runs = $runs + 1
 echo "kvco_sign = $&kvco_sign"
 echo "vtune_lock_v = $&v_lock"
 echo "prerun_vtune_drift_mv = $&drift_mv"
-echo "lock_voltage_step_mv = $&lock_step_mv"
+echo "lock_voltage_outside_mv = $&outside_mv"
+echo "lock_voltage_runs = $&lock_runs"
 if drift_mv > 1
   echo "loop: vtune moved in a lock-voltage run, so the pump was not idle"
   quit 1
 end
-if abs(lock_step_mv) > 3
-  echo "loop: the lock voltage did not settle to 3 mV"
+if outside_mv > 1
+  echo "loop: the lock voltage is still outside the bracket of the last two runs"
   quit 1
 end
 if v_lock < 0.3 or v_lock > $supply - 0.3

@@ -55,31 +55,31 @@ The transformer, the QVCO and the macro are hand-written SPICE under ``spice/``.
      - 88 MOS, 52 rppd, 57 cap_cmim
    * - ``qvco_feed``
      - ct1i ct1q ct2i ct2q ibias vdd vss
-     - 5 MOS, 3 rppd, 3 cap_cmim
+     - 12 MOS, 4 rppd, 4 cap_cmim
    * - ``clkbuf``
      - inp inn outp outn tapp tapn ibias vbcm vdd vss
-     - 26 MOS, 16 rppd, 12 cap_cmim
+     - 22 MOS, 18 rppd, 16 cap_cmim
    * - ``div2_cml``
      - ckp ckn outp outn ibias vdd vss
      - 13 MOS, 6 rppd, 2 cap_cmim
    * - ``div6_tspc``
      - inp inn fb rst_n vclk vss
-     - 36 MOS, 2 rppd, 3 cap_cmim
+     - 40 MOS, 2 rppd, 3 cap_cmim
    * - ``pfd``
      - ref fb up upb dn dnb vclk vss
-     - 22 MOS, 2 sg13g2_dfrbp_1, 1 sg13g2_nand2_1, 4 sg13g2_inv_1
+     - 29 MOS, 2 sg13g2_dfrbp_1, 1 sg13g2_nand2_1, 4 sg13g2_inv_1
    * - ``cp``
      - up upb dn dnb out cal_hold vref ibias vdd vss
-     - 40 MOS, 3 cap_cmim
+     - 42 MOS, 3 cap_cmim
    * - ``lf``
      - in vss
      - 1 rppd, 2 cap_cmim
    * - ``vreg``
      - en vref vclk vdd vss
-     - 12 MOS, 2 rppd, 3 cap_cmim
+     - 24 MOS, 5 rppd, 5 cap_cmim
    * - ``bias``
      - en ib_feed ib_bufi ib_bufq ib_div1 ib_div2 ib_dummy ib_cp ib_mon vbvar vbcm vref vdd vss
-     - 47 MOS, 5 rppd, 5 cap_cmim
+     - 50 MOS, 4 rppd, 1 rsil, 5 cap_cmim
    * - ``qmon``
      - i_p q_p i_n q_n dac6..dac0 chop en clk cmp_out vdd vss
      - 36 MOS, 8 rppd, 2 cap_cmim
@@ -99,6 +99,17 @@ Where the build departs from the plan
 - vbcm, the buffers' input bias, is 1.00 V, because the CML input pair's tail needs the headroom at the
   slow corner (note: clkbuf input bias).
 - The second div2_cml runs from 25 uA, half the other bias currents.
+- The Q buffer's divider tap is loaded by a pair of MIM capacitors equal to the divider's input instead of
+  a dummy div2_cml, which saves 1.66 mW (note: clkbuf design). The bias block's ib_dummy pin is left
+  unloaded in the macro.
+- Each clock buffer has four stages (CML, a class-A predriver, the CML-to-CMOS stage and the driver), and
+  the divider tap hangs off the drivers' outputs through 30 fF rather than off the CML loads.
+- vbvar comes from a flipped voltage follower around the varactor replica rather than a plain follower,
+  so that the tank's start does not pull it (note: qvco settling vbvar).
+- The detector's up and down pulses end when its reset falls, so they overlap by 221 to 365 ps rather
+  than the plan's 150 ps (note: pfd lock offset).
+- vreg's pass device is steered by a fast loop through a diode on vdd instead of a slow amplifier with a
+  large gate capacitor, for the divider's load step (note: vreg load step).
 - The pump has a vref input for cal_hold, and the monitor takes the reference as its comparator clock.
 - ``coil_mismatch`` acts on the secondary of transformer I, where 1 % moves the quadrature by 3.0
   degrees at typical against 0.7 degree on a primary (``qvco_trim``, schematic; second review, case S2).
@@ -107,14 +118,17 @@ Loop bench
 ----------
 
 ``benches/loop.sp`` runs the whole macro with 150 fF on every phase, the reference from a kit buffer
-(sg13g2_buf_4) on its own supply, and every control through 1 kohm. The band code comes from the tune
-bench per corner (13 at typical, 7 slow, 19 fast) and trim is 32. Two 5 ns pre-runs with the divider in
-reset measure the frequency at vtune 0.5 V and 0.7 V, from which the bench finds the lock voltage and
-starts vtune 10 mV on the slow side of it. A third run releases the divider and times its first fb edge
-after the release, and the closed-loop run then places the first reference edge 100 ps before that
-edge. The detector's flip-flops start cleared, and a sink of the running load's size holds vreg at its
-running point in the operating point and is released in the first picosecond (note: vreg load step). The loop runs
-0.5 us with trap integration and a 3.333 ps step (50 steps a 6 GHz cycle). ``kisqua.loop`` judges the
+(sg13g2_buf_4) on its own supply through 50 ohm, and every control through 1 kohm. The band code is
+preset per corner (12 at typical, 7 slow, 18 fast) so that lock falls near mid-window, and trim is 32.
+Each lock-voltage run holds vtune through 10 ohm with the divider in reset and the reference still,
+and reads the frequency over 54 cycles from 10 to 19 ns. Two runs 20 mV either side of the corner's
+preset lock voltage give the lock voltage by interpolation; where it falls outside their bracket, up to
+two more runs close on it. The bench stops if vtune moved by more than 1 mV in any of these runs or if
+the lock voltage stays more than 1 mV outside the last bracket. The start run then sets vtune and C1
+10 mV on the slow side of lock, lets the ring run 36 ns, releases the divider and times its first fb
+edge and the reference buffer's delay. The closed-loop run places the first reference edge so that it
+reaches the detector 100 ps before that fb edge, and runs 0.5 us with trap integration and a 3.333 ps
+step (50 steps a 6 GHz cycle). The detector's flip-flops start cleared. ``kisqua.loop`` judges the
 record by the lock rule and prints locked, static_phase_error_ps and power_mw.
 
 CPU

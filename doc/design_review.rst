@@ -137,8 +137,9 @@ as written. The figures below are from the schematic unless stated, and each nam
      - ``vreg_char`` applies a 10 MHz ripple with its load running and prints the vdd-to-vclk transfer,
        and ``clkbuf_char`` prints the drivers' delay under the same ripple. The drivers now run from vdd
        (see the note on clock-buffer supply), so their sensitivity enters the budget directly.
-     - Pending: the ``push`` bench and the model's ripple_jitter row, which multiply each measured
-       transfer by its delay or frequency sensitivity.
+     - ``vreg_char`` at three corners by transient, with div6_tspc and the detector running (row
+       vreg_rejection: 31.2, 26.5 and 33.2 dB at typical, slow and fast). Pending: the model's
+       ripple_jitter row, which multiplies each measured transfer by its delay or frequency sensitivity.
    * - S4
      - ``cm_ratio`` took the common mode only at the oscillation frequency, so a common-mode tone at
        another frequency, for instance 200 mV at 9 GHz beside 600 mV differential, read 0.02 and passed.
@@ -153,3 +154,101 @@ as written. The figures below are from the schematic unless stated, and each nam
      - The logic's fb counter runs freely, its accumulated count is compared with the reference count,
        and lock is cleared when the difference moves by two cycles.
      - Pending: the logic and its bench, with a case at a 2 MHz offset.
+
+Review of the first loop
+------------------------
+
+The first landed loop was read as netlists and waveforms, and its loop bench was rerun with probes on the
+detector, pump, filter and rails. Nine cases came out of it. The figures are from the schematic, and each
+names its bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - While the divider was held in reset, fb was left undriven in the operating point and its first clock
+       edge drove it high before the counter parked. That edge set the detector, the pump sourced for
+       3.9 ns, and the lock-voltage runs read the frequency on a moving vtune (0.544 V against 0.70 V in
+       the closed loop), so C1 started about 150 mV from lock and the run ended on the R x C1 tail.
+     - serious
+     - div6_tspc pins fb low while rst_n is low (a static inverter, a 16 um PMOS cut in fb's pull-up and
+       a 1 um pull-down). The loop bench's lock-voltage runs hold vtune, check that it did not move, and
+       refine the lock voltage until it moves less than 1 mV; C1 starts with vtune.
+     - ``div_tspc`` counts fb edges from time zero at three corners (rows div_reset_quiet and
+       div_reset_level: 0 edges, at most 29 mV, where the old cell gave one edge and 1.05 V);
+       ``loop`` prints prerun_vtune_drift_mv and lock_voltage_step_mv.
+   * - L2
+     - cal_hold parked the pump by stopping its mirrors, so after release the matching loop took 13 to 16
+       cycles to recover and the pump delivered up to 81 fC in one cycle (a 405 ps error) at zero phase
+       error.
+     - serious
+     - The mirrors run while parked. A pass gate cuts the switch node off from out and a second one ties
+       it to dum.
+     - ``pump`` at three corners (rows cal_hold_release and cal_hold_park of the project's own
+       configuration): at most 1.06 fC in one cycle and 8.4 mV from vref.
+   * - L3
+     - vreg's slow error amplifier let vclk fall 150 mV when the divider started, and div6_tspc stopped
+       below 0.88 V at the slow corner. The loop bench hid it with a preset sink.
+     - serious
+     - vreg was rebuilt around a fast loop: a short PMOS pass device steered through a diode mirror on vdd,
+       with the loop crossing unity at 20 to 55 MHz against 83 pF. The loop bench's preset sink is gone.
+     - ``vreg_step`` at three corners (rows vclk_start_step and vclk_stop_step of the project's own
+       configuration): vclk moves at most 11.3 mV when the ring starts and 11.3 mV when it stops;
+       ``vreg_char`` measures the 10 MHz rejection by transient with the clock stages running (row
+       vreg_rejection: 26.5 to 33.2 dB).
+   * - L4
+     - The oscillator with the bias block pushed 37.8 MHz/V at typical, mostly because the PMOS feed's
+       current moved 31 %/V with vdd and vbvar and vref moved 34 and 38 mV/V.
+     - serious
+     - The feed's mirror is cascoded on both sides, and the bias block's cascodes are regulated so that
+       its currents move under 1.1 %/V and vref and vbvar under 20 mV/V.
+     - ``push`` at three corners (row pushing): 3.9, 3.0 and 4.8 MHz/V; ``bias_char`` prints every
+       output's slope.
+   * - L5
+     - The lock rule's start check compared vtune's preset at time zero with a VCO-period mean. The ring's
+       start pulls that mean down by tens of millivolts, so a dead pump passed the 1 mV floor.
+     - serious
+     - Both start samples are taken alike, the start counts only when the ring runs and vtune moved at
+       most 1 mV over the preceding reference period, and the correcting move must be at least 10 mV.
+       The loop bench lets the ring run 36 ns before the divider is released.
+     - ``tests/test_lock.py`` (dead pump with a rectification step and a leak, unsettled start, floor
+       and settle cases in both directions); ``loop``.
+   * - L6
+     - ``kisqua.cm`` searched the common mode in two 6 ns halves, a 417 MHz lobe, so tones at 0.15 and
+       0.3 GHz and near 2f read far below their ratio.
+     - moderate
+     - A 32 ns window with 78 MHz exclusions at DC and the even harmonics, and a reading of the slow
+       common mode; the cm runs are 60 to 100 ns.
+     - ``tests/test_cm.py`` (tones at 0.15, 0.3 and 1.1 GHz and just off 2f, drift, 40 MHz ringing);
+       ``cm`` at three corners (row no_cm_oscillation).
+   * - L7
+     - up and dn overlapped for 640 to 820 ps of every 4 ns, so pump mismatch and noise acted for a sixth
+       of the period.
+     - moderate
+     - The pulses are cut off when RESET_B falls rather than when the flip-flops finish resetting. The
+       overlap is 221 to 365 ps, not the plan's 150 ps, because shorter pulses made the charge
+       nonlinear near lock (slope 1.7 to 3.5 times Icp).
+     - ``pump`` at three corners (overlap, dead zone and slope near lock); ``pfd_timing``.
+   * - L8
+     - The macro drew 39.5 mW at typical against 40 mW.
+     - moderate
+     - The feed gives each stage 3.5 mA (the QVCO draws 2.2 mW less), each clkbuf has four stages with a
+       class-A predriver (10.49 mW against 11.55), and the Q tap's dummy divider is a MIM pair (1.66 mW).
+     - ``loop`` power at typical: POWER_TYP.
+   * - L9
+     - With its start repaired the loop settled with fb 55 ps early. The fb input stage was 17 ps slower
+       than the ref stage for the divider's slow edge, the pump's switch pairs were half off at each turn-on,
+       and a probed run with vbvar held showed a further tail from the oscillator's slow settling.
+     - serious
+     - The detector's fb input is a plain inverter sized for div6_tspc's edge, the pulses are cut off at
+       RESET_B, the main switch gates have 6 um pull-ups, and the gating pull-ups trim the lock point.
+       vbvar is driven stiffly, so the oscillator settles within tens of nanoseconds of its start.
+     - ``pump`` at three corners (row pump_lock_offset: 6.1, 13.9 and 7.3 ps at worst over the window);
+       ``qvco_settle`` at three corners (row qvco_start_settle: 0.05 to 0.11 MHz from 20 to 60 ns after the
+       start, where the plain follower gave 2.5 MHz); ``loop`` at typical (row lock_typical): SPE_TYP.

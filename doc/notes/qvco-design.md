@@ -53,13 +53,17 @@ driven by its trim bit between depletion and inversion.
 
 | part | size | note |
 |---|---|---|
-| MN1 | 4 um / 1 um | diode for the 50 uA from the bias block |
-| MN2 | 4 x MN1 | 200 uA into the PMOS diode |
-| MP0 | 2 units of 10 um / 0.5 um | PMOS diode |
-| MP1, MP2 | 42 units each | 4.2 mA into ct1i and ct1q |
-| RG, CG | 2 kohm, 1.35 pF to vdd | gate filter, 9 ns with the source gates |
-| RCI, RCQ | 0.9 kohm | ct2i to ct1q and ct2q to ct1i; damp the secondary common mode |
+| RS, MN1 | rppd 7 um, 16 um / 1 um | input diode for the 50 uA from the bias block |
+| MN2, MN2c | 4 x MN1, with a 4 x 16 um / 1 um cascode on ibias | 200 uA into the PMOS diode |
+| MN3, MN3c, MPb, CF | as MN2, into a 4 x 4 um / 0.8 um PMOS diode | cascode gate pcf for every PMOS, held to vdd by 0.6 pF |
+| MP0, MP0c | 2 units of 20 um / 0.3 um, cascoded | PMOS diode |
+| MP1, MP2 with MP1c, MP2c | 35 units each, cascoded | 3.5 mA into ct1i and ct1q by the mirror ratio |
+| RG, CG | rppd 0.9 um, 1.35 pF to vdd | gate filter |
+| RCI, RCQ | rppd 1.5 um | ct2i to ct1q and ct2q to ct1i; damp the secondary common mode |
 | CDI, CDQ | 4.05 pF each | decoupling of the primary taps |
+
+The cascodes on both sides of the mirror keep the stage current within about 1 %/V of vdd (see
+qvco-feed-supply). The choice of 35 units is in qvco-feed-current.
 
 Each pair takes its gate bias through the other transformer's secondary tap from its own drain tap,
 so the DC common-mode loop of a stage is a diode and is negative. The secondary taps are not
@@ -67,7 +71,8 @@ decoupled, because a cap there would bypass the centre-tap resistors that damp t
 
 ## Operating point
 
-These figures come from the cm bench's kick run at the typical corner, over the last 3 ns of 20 ns.
+These figures come from the cm bench's kick run at the typical corner, over the last 3 ns of 20 ns,
+with the earlier feed of 42 uncascoded units a stage; they have not been rerun with the present feed.
 
 | quantity | value |
 |---|---|
@@ -90,7 +95,9 @@ second figure comes from the source current of a slow ramp and is good to about 
 ## Results
 
 The tune bench runs every band at both ends of the window and the middle band at five equal steps
-across it. At 1.14 V the window ends at 0.84 V, so the steps there are 0.135 V apart.
+across it. At 1.14 V the window ends at 0.84 V, so the steps there are 0.135 V apart. The table below
+is from the earlier feed and bias cells; the figures with the present cells are in qvco-feed-current
+and in the README.
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
