@@ -4,9 +4,9 @@ Kisqua design
 Kisqua is an integer-N charge-pump PLL that makes four 6.0 GHz phases from a 250 MHz reference with
 N = 24. The oscillator is a ring of two LC tanks coupled through transformers, so the passives set the
 frequency and the phases sit 90 degrees apart. The first build has every analog block as a transistor
-schematic on IHP SG13G2 and runs the whole loop in ngspice; at the typical corner the loop pulls in
-but does not yet meet the lock rule (note: loop offset at typical). The logic, the loop model
-and the drawn tank core come later.
+schematic on IHP SG13G2 and runs the whole loop in ngspice, where it locks at the typical, slow and fast
+corners with a static phase error under 5 ps. The logic, the loop model and the drawn tank core come
+later.
 
 Loop
 ----
@@ -24,7 +24,7 @@ Loop
      - 200 uA up and down
      - ``cp``
    * - K_vco at lock
-     - -173.5 MHz/V at mid-window, -133 to -183 MHz/V over 0.3 to 0.9 V
+     - -190.6 MHz/V at mid-window, -128 to -202 MHz/V over 0.3 to 0.9 V
      - ``tune``, middle band, typ_1p20V_27C, schematic
    * - R, C1, C2
      - 12 kohm, 50 pF, 0.35 pF own part (0.7 pF on vtune with the varactors)
@@ -135,11 +135,11 @@ CPU
 ---
 
 A PSP transistor costs about 9 us and an rppd resistor (its OSDI model) about 5.4 us a Newton iteration
-here, and the loop takes about 3.9 iterations a time step. The plan counted 2.7 s of CPU per simulated
-ns for a 300-transistor loop; the first build had about 640 transistor equivalents and took 11.2 s per
-ns (note: loop CPU).
+here. A scratch run of the present macro for 3 ns at typical took 3.75 Newton iterations a time step
+and 9.4 s of CPU per simulated ns, 80 % of it in loading the devices; KLU in place of the default
+solver made no difference. The plan counted 2.7 s per ns for a 300-transistor loop (note: loop CPU).
 
-Wall-clock times of single runs on this machine, with six to eight other ngspice runs sharing its eight
+Wall-clock times of single runs on this machine, with six to ten other ngspice runs sharing its eight
 cores (schematic, ``signoff sim``, one thread a run):
 
 .. list-table::
@@ -151,18 +151,31 @@ cores (schematic, ``signoff sim``, one thread a run):
    * - ``loop``, first build (about 600 transistor equivalents)
      - typ_1p20V_27C
      - 84
-   * - ``loop``, this build (about 515 transistor equivalents)
-     - typ_1p20V_27C, slow_1p14V_125C
-     - 66, 68
+   * - ``loop``, four lock-voltage runs of 20 ns, start run 45 ns, closed loop 500 ns (commit a22f444)
+     - typ, slow, fast
+     - 104, 93, 104
+   * - ``loop``, two lock-voltage runs (this bench): the same less about 7 minutes
+     - typ_1p20V_27C
+     - not run whole; its lock-voltage and start runs were run alone
    * - ``tune``
      - typ, slow, fast
-     - 17, 16, 20
+     - 25, 22, 26
    * - ``cm``
      - typ, slow, fast
-     - 7, 6, 7
+     - 17, 15, 18
+   * - ``push``
+     - typ, slow, fast
+     - 3, 3, 3
+   * - ``vreg_char``
+     - typ, slow, fast
+     - 16, 17, 17
+   * - ``vreg_step``
+     - typ, slow, fast
+     - 23, 22, 22
+   * - ``qvco_settle``
+     - typ, slow, fast
+     - 4, 4, 4
 
-In CI's ``signoff run`` on a clean clone (commit a625d17), nine runs shared the eight cores: ``loop``
-took 71.5, 80.0 and 77.8 minutes at typ, slow and fast, ``tune`` 18.9, 17.1 and 20.5, and ``cm`` 8.2,
-6.8 and 8.1. The whole of ``.ci/run`` took 81 minutes, so its critical path is one loop run. That is
-over the plan's 30-minute aim and its 60-minute critical path; the corners need the specification's
-two-run substitute, which stands on the pending list.
+``signoff run`` runs at most eight tools at a time, and the three loop runs are its longest, so the
+whole of ``.ci/run`` takes at least one loop run plus the build, about 100 minutes. That is over the plan's 30-minute aim and close to CI's 120-minute
+limit; the corners need the specification's two-run substitute, which stands on the pending list.

@@ -138,7 +138,7 @@ as written. The figures below are from the schematic unless stated, and each nam
        and ``clkbuf_char`` prints the drivers' delay under the same ripple. The drivers now run from vdd
        (see the note on clock-buffer supply), so their sensitivity enters the budget directly.
      - ``vreg_char`` at three corners by transient, with div6_tspc and the detector running (row
-       vreg_rejection: 31.2, 26.5 and 33.2 dB at typical, slow and fast). Pending: the model's
+       vreg_rejection: 30.9, 26.1 and 32.9 dB at typical, slow and fast). Pending: the model's
        ripple_jitter row, which multiplies each measured transfer by its delay or frequency sensitivity.
    * - S4
      - ``cm_ratio`` took the common mode only at the oscillation frequency, so a common-mode tone at
@@ -160,7 +160,9 @@ Review of the first loop
 
 The first landed loop was read as netlists and waveforms, and its loop bench was rerun with probes on the
 detector, pump, filter and rails. Nine cases came out of it. The figures are from the schematic, and each
-names its bench and corner.
+names its bench and corner. The ``loop`` figures are from one ``signoff sim`` run at each corner of commit
+a22f444, whose bench searched the lock voltage in four runs where the present one uses two; at typical
+the two searches give lock voltages 0.2 mV apart.
 
 .. list-table::
    :header-rows: 1
@@ -199,17 +201,18 @@ names its bench and corner.
      - vreg was rebuilt around a fast loop: a short PMOS pass device steered through a diode mirror on vdd,
        with the loop crossing unity at 20 to 55 MHz against 83 pF. The loop bench's preset sink is gone.
      - ``vreg_step`` at three corners (rows vclk_start_step and vclk_stop_step of the project's own
-       configuration): vclk moves at most 11.3 mV when the ring starts and 11.3 mV when it stops;
+       configuration): vclk moves by -11.0, -12.7 and -8.9 mV when the ring starts and by +11.8, +13.5
+       and +9.4 mV when it stops at typical, slow and fast;
        ``vreg_char`` measures the 10 MHz rejection by transient with the clock stages running (row
-       vreg_rejection: 26.5 to 33.2 dB).
+       vreg_rejection: 26.1 to 32.9 dB).
    * - L4
      - The oscillator with the bias block pushed 37.8 MHz/V at typical, mostly because the PMOS feed's
        current moved 31 %/V with vdd and vbvar and vref moved 34 and 38 mV/V.
      - serious
      - The feed's mirror is cascoded on both sides, and the bias block's cascodes are regulated so that
        its currents move under 1.1 %/V and vref and vbvar under 20 mV/V.
-     - ``push`` at three corners (row pushing): 3.9, 3.0 and 4.8 MHz/V; ``bias_char`` prints every
-       output's slope.
+     - ``push`` at three corners (row pushing): 2.4, 4.2 and 3.7 MHz/V with the vbvar follower;
+       ``bias_char`` prints every output's slope.
    * - L5
      - The lock rule's start check compared vtune's preset at time zero with a VCO-period mean. The ring's
        start pulls that mean down by tens of millivolts, so a dead pump passed the 1 mV floor.
@@ -240,7 +243,7 @@ names its bench and corner.
      - moderate
      - The feed gives each stage 3.5 mA (the QVCO draws 2.2 mW less), each clkbuf has four stages with a
        class-A predriver (10.49 mW against 11.55), and the Q tap's dummy divider is a MIM pair (1.66 mW).
-     - ``loop`` power at typical: POWER_TYP.
+     - ``loop`` power (row power): 34.0 mW at typical, 28.0 mW slow and 39.8 mW fast.
    * - L9
      - With its start repaired the loop settled with fb 55 ps early. The fb input stage was 17 ps slower
        than the ref stage for the divider's slow edge, the pump's switch pairs were half off at each turn-on,
@@ -251,4 +254,6 @@ names its bench and corner.
        vbvar is driven stiffly, so the oscillator settles within tens of nanoseconds of its start.
      - ``pump`` at three corners (row pump_lock_offset: 6.1, 13.9 and 7.3 ps at worst over the window);
        ``qvco_settle`` at three corners (row qvco_start_settle: 0.05 to 0.11 MHz from 20 to 60 ns after the
-       start, where the plain follower gave 2.5 MHz); ``loop`` at typical (row lock_typical): SPE_TYP.
+       start, where the plain follower gave 2.5 MHz); ``loop`` (rows lock_typical and lock_corners):
+       locked at all three corners with a static phase error of 1.3, 1.6 and 4.2 ps at typical, slow and
+       fast.

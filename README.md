@@ -3,16 +3,15 @@
 Kisqua is a 6.0 GHz quadrature clock generator on IHP SG13G2 for a four-lane 12 Gb/s half-rate receiver.
 It is an integer-N charge-pump PLL with a 250 MHz reference and N = 24. The oscillator is a ring of two LC
 tanks coupled through transformers, so the passives set the frequency and the four phases sit 90 degrees
-apart. Every analog block is a transistor schematic, and the whole loop runs in ngspice on them. At the
-typical corner it pulls in from its start but settles with fb about 200 ps ahead of the reference, so
-lock is not met yet (see the note on the loop offset at typical). The quadrature trim loop, the logic,
-the loop model and the drawn tank core are not built yet.
+apart. Every analog block is a transistor schematic, and the whole loop runs in ngspice on them. It locks
+at the typical, slow and fast corners from a start 10 mV and 100 ps off lock. The quadrature trim loop,
+the logic, the loop model and the drawn tank core are not built yet.
 
 ```
  ref 250 MHz --> pfd --up/dn--> cp --> lf --vtune--> qvco: qvco_core + qvco_feed + 2 transformers
                   ^                                    | tank I              | tank Q
                   |                                 clkbuf I             clkbuf Q --> q_p q_n (150 fF each)
-                  |                                    |--> i_p i_n (150 fF each)  '--tap--> div2_cml (dummy)
+                  |                                    |--> i_p i_n (150 fF each)  '--tap--> MIM dummy
                   |                                    '--tap--> div2_cml --> div2_cml --> div6_tspc --.
                   '------------------------------------------------ fb <-------------------------------'
  bias: currents, vbvar, vbcm, vref     vreg: vclk for div6_tspc and pfd     qmon: reads the phases (off in lock)
@@ -21,36 +20,42 @@ the loop model and the drawn tank core are not built yet.
 ## Results
 
 Every figure is from the transistor schematics with estimated wire loads and the kit's pre-layout
-junction areas; nothing is extracted yet. Each names its bench; the columns are the corners
-typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C. The `loop`, `tune` and `cm` figures are from one
-`signoff run` of commit a625d17 on a clean clone.
+junction areas; nothing is extracted yet. The columns are the corners typ_1p20V_27C, slow_1p14V_125C
+and fast_1p26V_m40C. Each figure comes from one `signoff sim` run of the named bench at each corner:
+`loop` on commit a22f444, whose bench searched the lock voltage in four runs where the present one
+uses two (0.2 mV apart at typical); the other benches on the cells committed here.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| locked by the lock rule (1 = locked) | 0 | 0 | 0 | 1 | `loop` |
-| static phase error, mean of the last 20 cycles (ps) | 206 | 68 | 149 | at most 40 (stretch) | `loop` |
-| phase-error span, last 20 cycles (ps) | 24.4 | 2.1 | 24.4 | at most 10 (lock rule) | `loop` |
-| vtune span, last 20 cycles (mV) | 0.14 | 0.65 | 1.31 | under 2 (lock rule) | `loop` |
-| supply power in the loop, last 20 cycles (mW) | 39.5 | 32.7 | 46.4 | at most 40 at typical | `loop` |
-| lowest frequency in the window, all bands (GHz) | 5.500 | 5.326 | 5.686 | at most 5.85 | `tune` |
-| highest frequency in the window, all bands (GHz) | 6.440 | 6.279 | 6.580 | at least 6.15 | `tune` |
-| smallest band overlap (MHz) | 56.2 | 49.0 | 58.9 | above 0 | `tune` |
-| largest band step (MHz) | 34.3 | 35.9 | 31.6 | | `tune` |
-| fine range of the narrowest band, in largest steps | 2.26 | 1.98 | 2.51 | | `tune` |
-| Kvco at mid-window, middle band (MHz/V) | -173.5 | -180.1 | -167.8 | | `tune` |
-| Kvco of the four segments, 0.3 to 0.9 V (MHz/V) | -136, -164, -183, -133 | -123, -169, -191, -144 | -133, -161, -174, -100 | | `tune` |
-| QVCO power (mW) | 10.6 | 9.7 | 12.3 | | `tune` |
-| common-mode ratio, worst of three starts | 0.0011 | 0.0007 | 0.0011 | at most 0.1 | `cm` |
+| locked by the lock rule (1 = locked) | 1 | 1 | 1 | 1 | `loop` |
+| static phase error, mean of the last 20 cycles (ps) | 1.27 | 1.57 | 4.16 | at most 40 (stretch) | `loop` |
+| phase-error span, last 20 cycles (ps) | 0.10 | 0.03 | 0.03 | at most 10 (lock rule) | `loop` |
+| vtune span, last 20 cycles (mV) | 0.010 | 0.008 | 0.006 | under 2 (lock rule) | `loop` |
+| supply power in the loop, last 20 cycles (mW) | 34.0 | 28.0 | 39.8 | at most 40 at typical | `loop` |
+| lowest frequency in the window, all bands (GHz) | 5.487 | 5.326 | 5.660 | at most 5.85 | `tune` |
+| highest frequency in the window, all bands (GHz) | 6.425 | 6.273 | 6.559 | at least 6.15 | `tune` |
+| smallest band overlap (MHz) | 60.3 | 51.5 | 66.3 | above 0 | `tune` |
+| largest band step (MHz) | 34.2 | 35.6 | 32.3 | | `tune` |
+| fine range of the narrowest band, in largest steps | 2.39 | 2.06 | 2.68 | | `tune` |
+| Kvco at mid-window, middle band (MHz/V) | -190.6 | -193.5 | -191.5 | | `tune` |
+| Kvco of the four segments, 0.3 to 0.9 V (MHz/V) | -141, -179, -202, -128 | -122, -182, -205, -139 | -147, -184, -199, -91 | | `tune` |
+| QVCO power (mW) | 8.43 | 7.92 | 9.27 | | `tune` |
+| common-mode ratio, worst of three starts | 0.0101 | 0.0009 | 0.0080 | at most 0.1 | `cm` |
+| pushing (MHz/V) | 2.4 | 4.2 | 3.7 | at most 75 | `push` |
+| vdd-to-vclk rejection at 10 MHz, clock stages running (dB) | 30.9 | 26.1 | 32.9 | at least 20 (own row) | `vreg_char` |
+| vclk move when the ring starts and stops (mV) | -11.0, +11.8 | -12.7, +13.5 | -8.9, +9.4 | within 20 (own row) | `vreg_step` |
+| QVCO frequency change 20 to 60 ns after its start (MHz) | 0.05 | 0.08 | 0.11 | within 0.2 (own row) | `qvco_settle` |
 
-The rows of the specification that are not met or not built yet are listed, with their reasons, in
-`signoff/pending`. The design is described in `doc/design.rst`, the review of the plan in
-`doc/design_review.rst`, and each block and each design failure in `doc/notes/`.
+The worst common-mode ratio at typical and fast is the supply-ramp run's slow drift (its tone is at
+0 GHz); the kick runs give 0.0010 and 0.0012. The rows of the specification that are not met or not
+built yet are listed, with their reasons, in `signoff/pending`. The design is described in
+`doc/design.rst`, the reviews in `doc/design_review.rst`, and each block and each design failure in
+`doc/notes/`.
 
 ![lock transient](doc/figures/lock_transient.png)
 
 The plot is generated by `make lock` (`python3 -m kisqua.plot`) from the loop bench at typical; the
-committed copy was made by the same script from the record of the `signoff run` above, and shows a
-loop that has not met the lock rule.
+committed copy was made by the same script from the record of the `loop` run at typical above.
 
 ## Tools
 
@@ -63,9 +68,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 
 ```
 make lock     # set-up, netlists, the transistor loop at typical with its figures, doc/figures/lock_transient.png
-make test     # set-up, netlists, pytest, then signoff run signoff/kisqua.toml
+make test     # set-up, netlists, pytest, then signoff run on every configuration in signoff/
 ```
 
 `bash .ci/run` installs the packages, runs `make` and `make test`, and prints the pending list and each
-bench's run time. Design benches without a row run one at a time with
-`signoff sim signoff/kisqua.toml BENCH --corner typ_1p20V_27C`.
+bench's run time. `make test` runs `signoff run` on `signoff/kisqua.toml` (the macro) and on
+`signoff/qvco_core.toml` (the tank core's own rows, open until the core is drawn). Design benches
+without a row run one at a time with `signoff sim signoff/kisqua.toml BENCH --corner typ_1p20V_27C`.

@@ -17,17 +17,31 @@ Two more things were seen in the same record:
 
 ## Cause
 
-Not found yet. A steady 200 ps offset means that something removes about 40 fC from vtune each cycle
-(10 uA mean), or that up and down differ by about a quarter during the 780 ps in which both are on.
+Found on probed runs of the loop and on the pump bench (schematic, typical); four faults added up:
 
-The pump alone does not show it. pump_char at typ_1p20V_27C (detector, pump and filter on a source
-for vclk, schematic) gives an offset at zero net charge of -7.4 ps at 0.6 V and +3.3 ps at 0.3 V with
-the 40-transistor pump, and -8.9 ps and +2.5 ps with the 83-transistor pump it replaced, with leakage
-under 15 nA for both. What the macro adds is the shared vclk with the running divider, the real fb
-edge from div6_tspc and the tone on vtune.
+- While the divider was held in reset its fb output made one edge, which set the detector and ran the
+  pump for 3.9 ns before the reference started. The lock-voltage runs read the frequency on that moving
+  vtune, so C1 started about 150 mV from lock and the run ended on the R x C1 tail (div-reset-fb).
+- The detector's fb input stage was 17 ps slower than its ref stage for div6_tspc's slow edge, and the
+  pump's switch pairs were half off at every turn-on during a 650 to 820 ps overlap, so the loop needed
+  fb about 50 ps early to balance the charge (pfd-lock-offset, pfd-reset-overlap).
+- vclk fell by 150 mV when the divider started and recovered over microseconds, which moved the
+  divider's delay through the whole run (vreg-load-step).
+- vbvar, a plain follower, recovered from the ring's start with a time constant of about 95 ns, so the
+  oscillator drifted by about 6.7 MHz and the loop's phase kept moving (qvco-settling-vbvar).
 
-## Next
+The 1.5 GHz tone on vtune has not been measured again on the present cells.
 
-Run the detector and pump at vtune 0.7 V with a running divider on the same vclk from vreg, and read
-the net charge per cycle, the detector's internal ref-to-fb skew and the tone on out. Read the
-pre-runs' frequency after the ring has settled.
+## Fix and result
+
+Each fault was fixed in its block (the notes above). The loop bench at each corner (`signoff sim`,
+commit a22f444, schematic) now locks by the rule:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| static phase error (ps) | 1.27 | 1.57 | 4.16 |
+| phase-error span, last 20 cycles (ps) | 0.10 | 0.03 | 0.03 |
+| vtune span, last 20 cycles (mV) | 0.010 | 0.008 | 0.006 |
+| lock voltage from the pre-runs (V) | 0.629 | 0.561 | 0.643 |
+| power (mW) | 34.0 | 28.0 | 39.8 |

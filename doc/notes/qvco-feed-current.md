@@ -54,3 +54,23 @@ Schematic, benches tune and cm, with the present bias block and feed:
 | taps after the ramp, ct1i - ct1q (mV) | 3.2 | 2.8 | 3.5 |
 
 The lock points come from each band's two window ends in `tune_points.txt`, by straight-line interpolation. The tuning rows and the common-mode row hold at every corner. Kvco at mid-window has risen from about 163 to 190 to 194 MHz/V, at and just past the top of the plan's 112 to 190 MHz/V. The smaller swing averages the varactor's C-V step less, which would explain it, but we have not separated that from the 10 mV rise of vbvar. The loop bandwidth and peaking must be checked with the new gain. At the fast corner the top segment has fallen to 0.54 of the average (0.85 before), close to the limit of 0.5, and the varactor step there sits 9 mV below vref.
+
+## After the vbvar follower
+
+vbvar now comes from a flipped voltage follower (see qvco-settling-vbvar). Schematic, benches tune,
+cm and push, one `signoff sim` run of each at each corner on the merged cells:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| fmin (GHz) | 5.487 | 5.326 | 5.660 |
+| fmax (GHz) | 6.425 | 6.273 | 6.559 |
+| smallest overlap (MHz) | 60.3 | 51.5 | 66.3 |
+| Kvco segments, band 16 (MHz/V) | -141.4, -179.5, -201.7, -128.2 | -122.4, -182.4, -204.6, -138.7 | -147.0, -183.8, -199.1, -90.8 |
+| Kvco at mid-window (MHz/V) | -190.6 | -193.5 | -191.5 |
+| smallest segment over the average | 0.79 | 0.76 | 0.59 |
+| QVCO power (mW) | 8.43 | 7.92 | 9.27 |
+| cm_ratio, worst run | 0.0101 | 0.0009 | 0.0080 |
+| pushing (MHz/V) | 2.4 | 4.2 | 3.7 |
+
+The worst cm_ratio at typical and fast is now the supply-ramp run, with its tone at 0 GHz: the slow
+common-mode drift after the ramp, not an oscillation. The kick runs give 0.0010 and 0.0012.
