@@ -154,9 +154,9 @@ cores (schematic, ``signoff sim``, one thread a run):
    * - ``loop``, four lock-voltage runs of 20 ns, start run 45 ns, closed loop 500 ns (commit a22f444)
      - typ, slow, fast
      - 104, 93, 104
-   * - ``loop``, two lock-voltage runs (this bench): the same less about 7 minutes
-     - typ_1p20V_27C
-     - not run whole; its lock-voltage and start runs were run alone
+   * - ``loop``, two lock-voltage runs (this bench), in CI's ``signoff run`` of commit d532ef0
+     - typ, slow, fast
+     - 94.6, 83.6, 91.8
    * - ``tune``
      - typ, slow, fast
      - 25, 22, 26
@@ -177,5 +177,7 @@ cores (schematic, ``signoff sim``, one thread a run):
      - 4, 4, 4
 
 ``signoff run`` runs at most eight tools at a time, and the three loop runs are its longest, so the
-whole of ``.ci/run`` takes at least one loop run plus the build, about 100 minutes. That is over the plan's 30-minute aim and close to CI's 120-minute
+whole of ``.ci/run`` takes one loop run plus the build: 95.3 minutes on a clean clone of commit d532ef0,
+with every other bench done within the first hour (``tune`` 22 to 26 minutes, ``vreg_step`` 22 to 23,
+``cm`` 16 to 18, ``vreg_char`` 16 to 17). That is over the plan's 30-minute aim and close to CI's 120-minute
 limit; the corners need the specification's two-run substitute, which stands on the pending list.

@@ -23,7 +23,9 @@ Every figure is from the transistor schematics with estimated wire loads and the
 junction areas; nothing is extracted yet. The columns are the corners typ_1p20V_27C, slow_1p14V_125C
 and fast_1p26V_m40C. Each figure comes from one `signoff sim` run of the named bench at each corner:
 `loop` on commit a22f444, whose bench searched the lock voltage in four runs where the present one
-uses two (0.2 mV apart at typical); the other benches on the cells committed here.
+uses two (0.2 mV apart at typical); the other benches on the cells committed here. CI's `signoff run`
+of commit d532ef0, with the two-run bench, gave locked 1 at all three corners with a static phase error
+of 1.18, 1.41 and 4.06 ps and the same power.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
