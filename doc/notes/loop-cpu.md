@@ -21,3 +21,16 @@ each block's benches rerun. The tank core keeps its switched MIM bank with its 4
 QVCO band bank bias count). The macro is now about 515 transistor equivalents. The measured times are
 in the CPU table of the design document. A whole run is still well over the plan's 30-minute aim for
 one corner, so the corners will need the two-run substitute that the specification allows.
+
+## The loop bench near CI's limit
+
+With every block rebuilt, a loop run with four lock-voltage runs of 20 ns, a 45 ns start run and the
+0.5 us closed loop (625 ns in all) took 93 to 104 minutes at the three corners with seven to nine other
+runs on the machine (`signoff sim`, commit a22f444), too close to CI's 120 minutes. A scratch run of
+3 ns at typical spent 80 % of its time loading the devices, at 3.75 Newton iterations a step, and KLU in
+place of the default solver gave the same time, so the cost is the devices and the simulated time.
+
+The lock-voltage runs now sit 20 mV either side of a per-corner preset and interpolate, which takes two
+runs instead of four (0.16 mV from the four-run value at typical). In CI's `signoff run` of commit
+d532ef0 the loop took 94.6, 83.6 and 91.8 minutes and the whole of `.ci/run` 95.3 minutes. The corners
+still need the specification's two-run substitute (pending ci_time).
