@@ -59,9 +59,19 @@ test: setup netlists models pytest rtl-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and the target fails if any of them did
+# The configurations run side by side, each line tagged with its name, and the target fails if any
+# of them did.
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config 2>&1; echo "exit $$?"; } | sed -u "s/^/[$$name] /" | tee build/signoff.$$name.log & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  grep -qx "\[$$name\] exit 0" build/signoff.$$name.log || status=1; \
+	done; exit $$status
 
 # RTL TESTS
 # Both testbenches print their figure and exit 0, so the target checks the figure itself.
