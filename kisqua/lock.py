@@ -5,6 +5,7 @@ import numpy as np
 from kisqua.waves import WaveError, column, crossings
 
 COLUMNS = ("time", "ref", "fb", "vco", "vtune", "vclk", "ivdd", "vdd")
+PHASE_COLUMNS = ("time", "ref", "fb", "phase", "vtune", "vclk", "ivdd", "vdd")
 
 # RULE
 DIVIDE = 24                # VCO cycles in one reference cycle
@@ -18,6 +19,7 @@ START_MOVE_MV = 10.0       # least correcting move of vtune over the first cycle
 SAMPLE_LEAD = 0.25         # vtune sample, in reference periods ahead of each ref rising edge
 START_SETTLED_MV = 1.0     # largest vtune move over the reference period before the first sample
 RING_STARTED = 0.9         # share of the final VCO amplitude at which the ring counts as started
+FB_PHASE = 0.25            # phase of its cycle at which the phase-domain oscillator's fb rises
 
 
 class LockError(WaveError):
@@ -120,11 +122,48 @@ def ring_start(time, vco, vco_edges, window):
     return vco_edges[started[0] + 1]
 
 
+def phase_edges(time, phase):
+    """Rising VCO crossings of a phase-domain oscillator, from its fb phase in cycles.
+
+    The VCO crosses once a DIVIDE-th of an fb cycle, and one crossing coincides with each rising
+    fb edge. Where the phase falls (the divider in reset) no crossing is counted.
+    """
+    time = np.asarray(time, dtype=float)
+    count = DIVIDE * (np.asarray(phase, dtype=float) - FB_PHASE)
+    if time.shape != count.shape or time.size < 2:
+        raise LockError("time and phase must be equal arrays of two samples or more")
+    whole = np.floor(count)
+    edges = []
+    for index in np.flatnonzero(np.diff(whole) > 0):
+        for target in np.arange(whole[index] + 1, whole[index + 1] + 1):
+            share = (target - count[index]) / (count[index + 1] - count[index])
+            edges.append(time[index] + share * (time[index + 1] - time[index]))
+    return np.array(edges)
+
+
 def judge(waves, kvco_sign):
-    """Apply the lock rule to a loop record (a dict of columns as read by read_wrdata)."""
+    """Apply the lock rule to a transistor loop record (a dict of columns as read by read_wrdata)."""
+    time, ref, fb, vco, vtune, vclk, ivdd, vdd = (column(waves, name) for name in COLUMNS)
+    vco_edges = crossings(time, vco, 0.0, "rise")
+    return assess(time, ref, fb, vtune, vclk, ivdd, vdd, vco_edges,
+                  lambda window: ring_start(time, vco, vco_edges, window), kvco_sign)
+
+
+def judge_phase(waves, kvco_sign):
+    """Apply the lock rule to a record of the loop around the phase-domain oscillator.
+
+    The VCO edges come from its phase, and its ring runs at full swing from time zero.
+    """
+    time, ref, fb, phase, vtune, vclk, ivdd, vdd = (column(waves, name) for name in PHASE_COLUMNS)
+    return assess(time, ref, fb, vtune, vclk, ivdd, vdd, phase_edges(time, phase),
+                  lambda window: time[0], kvco_sign)
+
+
+def assess(time, ref, fb, vtune, vclk, ivdd, vdd, vco_edges, ring_started, kvco_sign):
+    """The lock rule on the record's signals, its VCO edges, and ring_started, which gives the time
+    at which the ring counts as started from the judged window (a pair of times), or None."""
     if kvco_sign not in (-1, 1):
         raise LockError(f"kvco_sign must be -1 or +1, not {kvco_sign}")
-    time, ref, fb, vco, vtune, vclk, ivdd, vdd = (column(waves, name) for name in COLUMNS)
 
     # REFERENCE CYCLES
     ref_edges = crossings(time, ref, np.median(vdd) / 2, "rise")
@@ -136,7 +175,6 @@ def judge(waves, kvco_sign):
     inside = (time >= window[0]) & (time <= window[-1])
 
     # VCO COUNTS
-    vco_edges = crossings(time, vco, 0.0, "rise")
     counts = np.diff(np.searchsorted(vco_edges, window))
 
     # PHASE ERROR
@@ -155,7 +193,7 @@ def judge(waves, kvco_sign):
     # earlier, because the varactors pull vtune's mean down by tens of mV as the ring starts and
     # it takes about 25 ns to recover, far more than a dead pump moves.
     direction_ok = False
-    started = ring_start(time, vco, vco_edges, (window[0], window[-1]))
+    started = ring_started((window[0], window[-1]))
     ahead = np.array([ref_edges[0] - period, ref_edges[0], ref_edges[START]])
     earliest = ahead[0] - SAMPLE_LEAD * period - period / DIVIDE
     if started is not None and earliest >= max(started, time[0]):

@@ -69,6 +69,7 @@ def record(error_ps=settling_error, vtune=settling_vtune, stop=500e-9, counts=No
         "ref": clock(time, ref_edges, VDD),
         "fb": clock(time, fb_edges, VCLK),
         "vco": 0.4 * ring(time) * np.sin(2 * np.pi * vco_phase),
+        "phase": vco_phase / lock.DIVIDE + lock.FB_PHASE,
         "vtune": vtune(time),
         "vclk": np.full_like(time, VCLK),
         "ivdd": ivdd(time),
@@ -303,3 +304,64 @@ def test_short_run_raises():
 def test_bad_sign_raises():
     with pytest.raises(lock.LockError):
         lock.judge(record(), kvco_sign=0)
+
+
+# PHASE-DOMAIN OSCILLATOR
+
+def test_phase_edges_known_times():
+    time = np.arange(0.0, 20e-9, 7e-12)
+    edges = lock.phase_edges(time, 250e6 * time)
+    # the phase starts at 0, six VCO cycles ahead of fb's rising phase
+    wanted = (lock.FB_PHASE + np.arange(-5, 120) / lock.DIVIDE) / 250e6
+    wanted = wanted[wanted < time[-1]]
+    assert edges == pytest.approx(wanted, abs=1e-15)
+
+
+def test_phase_edges_with_several_crossings_a_step():
+    time = np.arange(0.0, 20e-9, 0.5e-9)
+    edges = lock.phase_edges(time, 250e6 * time)
+    assert edges.size == np.floor(lock.DIVIDE * (250e6 * time[-1] - lock.FB_PHASE)) + 6
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 4e-9 / lock.DIVIDE), rel=1e-9)
+
+
+def test_phase_edges_skip_a_falling_phase():
+    # three fb cycles, pulled back to zero over 1 ns, then one more cycle
+    time = np.array([0.0, 12e-9, 13e-9, 17e-9])
+    edges = lock.phase_edges(time, np.array([0.0, 3.0, 0.0, 1.0]))
+    assert edges.size == 3 * lock.DIVIDE + lock.DIVIDE
+    assert not np.any((edges > 12e-9) & (edges < 13e-9))
+
+
+def test_phase_record_passes():
+    result = lock.judge_phase(record(), kvco_sign=-1)
+    assert result.locked
+    assert result.initial_direction_ok
+    assert result.counts_min == result.counts_max == 24
+    assert result.static_phase_error_ps == pytest.approx(2.0, abs=0.05)
+
+
+def test_phase_record_dead_pump_fails():
+    waves = record(error_ps=lambda time: 100.0 + 10.0 * time / 400e-9, vtune=lambda time: np.full_like(time, 0.61))
+    result = lock.judge_phase(waves, kvco_sign=-1)
+    assert not result.initial_direction_ok
+    assert not result.locked
+
+
+def test_phase_record_reversed_pump_fails():
+    result = lock.judge_phase(record(vtune=reversed_vtune), kvco_sign=-1)
+    assert not result.initial_direction_ok
+    assert not result.locked
+
+
+@pytest.mark.parametrize("count", [23, 25])
+def test_phase_record_wrong_count_fails(count):
+    result = lock.judge_phase(record(counts={110: count}), kvco_sign=-1)
+    assert count in (result.counts_min, result.counts_max)
+    assert not result.locked
+
+
+def test_phase_record_without_phase_raises():
+    waves = record()
+    del waves["phase"]
+    with pytest.raises(WaveError):
+        lock.judge_phase(waves, kvco_sign=-1)
