@@ -1,7 +1,9 @@
 Kisqua loop substitute on transistors: the oscillator and divider fit, then ten reference cycles from lock
 
 * kisqua.loop_bench writes cycles.inc (corner header, cells, band, the hold levels and times, the
-* divider release, the first reference edge and the stage) into the run folder.
+* divider release, the first reference edge and the stage) into the run folder. The fit stage gives
+* the fit_* figures, the ten-cycle stage power_mw and the cycles_* figures (schematic); locked needs
+* this stage and the settling run (benches/loop_settle.sp).
 .include cycles.inc
 .include $ROOT/spice/transformer.spice
 .include $ROOT/spice/qvco.spice

@@ -1,7 +1,8 @@
 Kisqua loop substitute, settling run: detector, pump, filter, bias and vreg on transistors around the fitted phase-domain oscillator
 
 * kisqua.loop_bench writes settle.inc (corner header, cells, the fitted model card qvco_fit, band,
-* the start voltage, the divider chain's delay and the run's length) into the run folder.
+* the start voltage, the divider chain's delay and the run's length) into the run folder. This run
+* gives static_phase_error_ps and the settle_* figures, from a model with fitted blocks.
 .include settle.inc
 .include $ROOT/model/fb_delay.spice
 

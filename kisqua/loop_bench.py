@@ -97,10 +97,12 @@ class Runner:
 
 
 def log_errors(text):
-    """Lines of an ngspice log that void its run. The kit's OSDI resistors warn at every start."""
+    """Lines of an ngspice log that void its run. The kit's OSDI resistors warn at every start, and
+    ngspice only warns of a model parameter that it does not know, which would leave the fitted
+    card's value out."""
     return [line.strip() for line in text.splitlines()
             if re.search(r"\berror\b|timestep too small|simulation interrupted|singular matrix|"
-                         r"no such vector|cannot open|unknown parameter", line, re.IGNORECASE)
+                         r"no such vector|cannot open|unknown parameter|unrecognized parameter", line, re.IGNORECASE)
             and "OSDI" not in line]
 
 

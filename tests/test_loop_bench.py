@@ -36,6 +36,7 @@ def test_log_errors():
             "Error: no such vector vco\n"
             "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
     assert len(loop_bench.log_errors(text)) == 2
+    assert loop_bench.log_errors("unrecognized parameter (fb_edge) - ignored\n")
     assert loop_bench.log_errors("Note: Simulation executed from .control section\n") == []
 
 
