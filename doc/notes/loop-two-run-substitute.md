@@ -76,9 +76,9 @@ One run of `signoff sim signoff/kisqua.toml loop --corner CORNER --samples 0` at
 
 The power matches the whole loop's 28.0 and 39.8 mW at slow and fast (CI's run of commit 5ca55c1), which was read over its last 20 cycles in lock. The static phase error does not: the whole loop gave 1.28 and 3.94 ps there. The model's fb crosses 30 to 60 % of vclk within 2 ps of div6_tspc's edge but has a longer foot and reaches the top sooner, and the model puts no tank feedthrough on vtune and no div6_tspc current on vclk. Which of these sets the 5 to 8 ps has not been found. The figure is the stretch row's, and both lie far inside its 40 ps.
 
-The gain is 5 % above the model bench's fit (-204.6 and -189.1 MHz/V), which reads its two levels between 2.5 and 5 ns, inside the ring's start.
+The gain is 5 % above the model bench's fit (-204.6 and -189.1 MHz/V), which reads it between 2.5 and 5 ns after the ring's start.
 
-On the step: the same settling run at slow read 9.04, 8.82 and 8.81 ps of static phase error after 450 ns with largest steps of 3.3, 10 and 20 ps. At 20 ps vtune's span rose from 0.05 to 0.53 mV, and at 50 ps the run failed the lock rule (span 3.3 ps, vtune span 4.3 mV).
+On the step: a 450 ns settling run at slow with the card of an earlier fit (by hand, outside the sign-off) read 9.04, 8.82 and 8.81 ps of static phase error with largest steps of 3.3, 10 and 20 ps. At 20 ps vtune's span rose from 0.05 to 0.53 mV, and at 50 ps the run failed the lock rule (span 3.3 ps, vtune span 4.3 mV).
 
 ## CPU
 
