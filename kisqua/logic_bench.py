@@ -33,10 +33,18 @@ VDD = 1.2
 
 # QUADRATURE
 QERR_RAW = 3.0               # degrees of extra Q lag from the coils in the cases that trim
-OFFSET = 5e-3                # comparator offset, volts at vdet
 TRIM_LAGS = {0: 79.20, 16: 84.70, 31: 89.86, 32: 90.16, 47: 95.38, 63: 100.85}  # model/qvco.va defaults
-RESIDUAL_MAX_DEG = 1.0
-FORCED_TRIMS = (8, 56)       # 5 degrees below and 11 above the null with QERR_RAW
+FORCED_TRIMS = (8, 48)       # 5.0 degrees below and 8.7 above the null with QERR_RAW
+READING_MAX_DEG = 0.3        # reading against the model's error
+CAL_ANGLE = 90               # kisqua_ctrl's CAL_ANGLE, 1/16 degree
+CAL_DEG = CAL_ANGLE / 16
+LADDER_TOP = 127
+
+# MONITOR MODEL
+# The cold start's monitor sits 2.4 codes above 64 with the lowest gain, so a search at code 64
+# would end about 0.9 degree off. The loss-of-lock case's sits on the other side.
+COLD_CENTRE, COLD_GAIN = 66.4, 2.7
+LOSS_CENTRE, LOSS_GAIN = 61.8, 5.6
 
 # LOSS OF LOCK
 DETUNE_HZ = 2e6
@@ -46,8 +54,11 @@ FAILED_SHIFT_HZ = 0.75e9     # puts band 31 above 6.15 GHz at the top of the pum
 # REGISTERS
 ADDRESS_CONTROL = 0
 ADDRESS_TRIM_FORCED = 2
-ADDRESS_MONITOR = 7
-CONTROL_FORCED_TRIM = 0x39   # enable, force trim, start the trim search, auto trim
+ADDRESS_DEGREES = 7
+ADDRESS_READ_LOW = 0xA
+ADDRESS_READ_HIGH = 0xB
+CONTROL_RUN = 0x21           # enable, auto trim
+CONTROL_FORCED_READING = 0x69  # enable, force trim, auto trim, start a reading
 
 # SIGNALS IN THE DUMP
 BAND_BITS = [f"d_b{bit}" for bit in range(4, -1, -1)]
@@ -55,6 +66,7 @@ TRIM_BITS = [f"d_t{bit}" for bit in range(5, -1, -1)]
 READ_BITS = [f"d_r{bit}" for bit in range(7, -1, -1)]
 LOCK = "d_lock"
 FAIL = "d_fail"
+HOLD = "d_hold"
 REF_EDGE = "xpfd.dref"
 FB_EDGE = "xpfd.dfb"
 
@@ -125,6 +137,36 @@ def quadrature_error(trim, raw=QERR_RAW):
     return float(np.interp(trim, codes, [TRIM_LAGS[code] for code in codes])) + raw - 90.0
 
 
+def best_trim(raw=QERR_RAW):
+    """Trim code with the smallest quadrature error in the model (the lower of two equal ones)."""
+    return min(range(64), key=lambda code: abs(quadrature_error(code, raw)))
+
+
+def trip_code(centre, gain, chopped, cal, error_deg):
+    """Trip code that a successive approximation finds: the floor of the trip point, on the ladder."""
+    signal = gain * (error_deg + (CAL_DEG if cal else 0.0))
+    point = centre - signal if chopped else centre + signal
+    return min(max(math.floor(point), 0), LADDER_TOP)
+
+
+def expected_degrees(centre, gain, error_deg):
+    """The logic's reading in 1/8 degree from the monitor law: CAL x R / (Rcal - R), rounded.
+
+    A trip code at a ladder end saturates the reading to +-127 by the sign of R, and a reading
+    without a gain (Rcal <= R) is -128.
+    """
+    high_low, high_high, low_low, low_high = (trip_code(centre, gain, chopped, cal, error_deg)
+                                              for cal, chopped in ((1, 0), (1, 1), (0, 0), (0, 1)))
+    low = low_low - low_high
+    span = (high_low - high_high) - low
+    if any(code in (0, LADDER_TOP) for code in (high_low, high_high, low_low, low_high)):
+        return -127 if low < 0 else 127
+    if span <= 0:
+        return -128
+    quotient = min((CAL_ANGLE * abs(low) + span) // (2 * span), 127)
+    return -quotient if low < 0 else quotient
+
+
 # MEASUREMENTS
 
 def ref_fall(cycle):
@@ -156,8 +198,13 @@ def signed_byte(value):
 
 
 def sign_agrees(reading, error_deg):
-    """Whether a monitor reading (T0 - T1) has the sign of the quadrature error; zero never agrees."""
+    """Whether a monitor reading has the sign of the quadrature error; zero never agrees."""
     return reading is not None and reading != 0 and error_deg != 0 and (reading > 0) == (error_deg > 0)
+
+
+def reading_agrees(reading, error_deg, limit=READING_MAX_DEG):
+    """Whether a reading in 1/8 degree has the error's sign and lies within limit of it."""
+    return sign_agrees(reading, error_deg) and abs(reading / 8 - error_deg) <= limit
 
 
 def locked_at(dump, time):
@@ -183,8 +230,11 @@ class Case:
     vtune0: float = 0.25
     f_shift: float = 0.0
     qerr_raw: float = QERR_RAW
+    centre: float = 64.0
+    gain: float = 4.0
     t_open: float = 1.0
     v_hold: float = VREF
+    detector_from: float = 1.0                   # the detector's reference runs from here to t_open
     writes: list = field(default_factory=list)   # (cycle, address, data, write)
 
     def registers(self):
@@ -197,8 +247,15 @@ class Case:
 
     def parameters(self):
         return (f".param vdd={VDD} tstop={self.tstop:.6e} vtune0={self.vtune0} f_shift={self.f_shift:.6e}\n"
-                f".param qerr_raw={self.qerr_raw} offset={OFFSET} t_open={self.t_open:.6e}"
-                f" v_hold={self.v_hold:.6f}\n")
+                f".param qerr_raw={self.qerr_raw} centre={self.centre} gain={self.gain}"
+                f" t_open={self.t_open:.6e} v_hold={self.v_hold:.6f}\n"
+                f".param ref_start={self.detector_from:.6e} ref_pulses={self.detector_pulses()}\n")
+
+    def detector_pulses(self):
+        """Reference cycles of the detector's pulse source, up to the first edge after the cut."""
+        if self.t_open <= self.detector_from:
+            return 0
+        return math.ceil((self.t_open - self.detector_from) / REFERENCE_PERIOD) + 1
 
 
 @dataclass
@@ -206,13 +263,15 @@ class Timing:
     """When the logic is expected to be done with each step, in reference cycles from the first ref edge.
 
     From kisqua_ctrl's default counts: 2048 cycles of enable settling, 1024 of parking, eight windows
-    of 2048 with 64 after each band change, 2048 after cal_hold falls and 1024 to qualify, then about
-    75 a monitor reading and seven readings a trim search.
+    of 2048 with 64 after each band change, 2048 after cal_hold falls and 1024 to qualify, then a
+    reading (41 cycles), the trim search (20) and a second reading.
     """
     search_end: int = 20100
+    detector_from: int = 19900  # half a us before cal_hold is released, at 80.1 us
     lock: int = 23300
     trim_end: int = 24000
-    search: int = 700          # one trim search with a forced code
+    reading: int = 100         # one reading at a forced trim code
+    register_read: int = 8     # from an address change to the read-out
 
 
 TIMING = Timing()
@@ -222,23 +281,40 @@ def at_cycle(cycle):
     return FIRST_REF_RISE + cycle * REFERENCE_PERIOD
 
 
+def register_reads(cycle):
+    """Address changes that show the degrees and both raw readings, from cycle on."""
+    addresses = (ADDRESS_DEGREES, ADDRESS_READ_LOW, ADDRESS_READ_HIGH)
+    return [(cycle + index * TIMING.register_read, address, 0, 0) for index, address in enumerate(addresses)]
+
+
+def read_register(dump, cycle, address):
+    """Signed value of a register that register_reads put on the port, read just before the next change."""
+    index = (ADDRESS_DEGREES, ADDRESS_READ_LOW, ADDRESS_READ_HIGH).index(address)
+    return signed_byte(dump.bus(READ_BITS, at_cycle(cycle + (index + 1) * TIMING.register_read - 1)))
+
+
 def cases(parameters):
     band = nearest_band(parameters)
     locked_v = vtune_for(parameters, band, TARGET_HZ)
     detuned_v = vtune_for(parameters, band, TARGET_HZ + DETUNE_HZ)
-    writes = []
+    read_at = TIMING.trim_end - 4 * TIMING.register_read
+    writes = register_reads(read_at)
     cycle = TIMING.trim_end
     for code in FORCED_TRIMS:
-        writes += [(cycle, ADDRESS_TRIM_FORCED, code, 1), (cycle + 1, ADDRESS_CONTROL, CONTROL_FORCED_TRIM, 1),
-                   (cycle + 2, ADDRESS_MONITOR, 0, 0)]
-        cycle += TIMING.search
-    hold_open = at_cycle(cycle)
+        writes += [(cycle, ADDRESS_TRIM_FORCED, code, 1), (cycle + 1, ADDRESS_CONTROL, CONTROL_FORCED_READING, 1),
+                   (cycle + 2, ADDRESS_DEGREES, 0, 0)]
+        cycle += TIMING.reading
+    writes.append((cycle, ADDRESS_CONTROL, CONTROL_RUN, 1))
+    hold_open = at_cycle(cycle + 4)
     loss_open = at_cycle(TIMING.trim_end)
+    detector_from = at_cycle(TIMING.detector_from)
     observe = clear_time_allowed(DETUNE_HZ) + 1e-6
     return [
-        Case("cold_start", hold_open + observe, vtune0=0.25, t_open=hold_open, v_hold=locked_v, writes=writes),
+        Case("cold_start", hold_open + observe, vtune0=0.25, centre=COLD_CENTRE, gain=COLD_GAIN, t_open=hold_open,
+             v_hold=locked_v, detector_from=detector_from, writes=writes),
         Case("failed_search", at_cycle(TIMING.search_end + 500), vtune0=0.9, f_shift=FAILED_SHIFT_HZ),
-        Case("lock_loss", loss_open + observe, vtune0=0.95, t_open=loss_open, v_hold=detuned_v),
+        Case("lock_loss", loss_open + observe, vtune0=0.95, centre=LOSS_CENTRE, gain=LOSS_GAIN, t_open=loss_open,
+             v_hold=detuned_v, detector_from=detector_from, writes=register_reads(read_at)),
     ]
 
 
@@ -257,6 +333,34 @@ class Checks:
         return sum(1 for _, passed, _ in self.results if not passed)
 
 
+def check_detector_window(dump, case, checks):
+    """cal_hold must fall while the detector has its reference, or the loop ran without a detector."""
+    released = first_after(dump.edges(HOLD, rising=False), 0.0)
+    inside = released is not None and case.detector_from < released < case.t_open
+    checks.add(f"{case.name}.detector_window", inside,
+               f"cal_hold falls at {fmt_delay(released)}, reference from {case.detector_from * 1e6:.2f} us"
+               f" to the cut at {case.t_open * 1e6:.2f} us")
+
+
+def check_trim(dump, case, checks):
+    """The search's code against the model's best and the reading in degrees after it."""
+    trim_end = at_cycle(TIMING.trim_end)
+    trim = dump.bus(TRIM_BITS, trim_end)
+    best = best_trim(case.qerr_raw)
+    error = quadrature_error(trim, case.qerr_raw) if trim is not None else math.inf
+    checks.add(f"{case.name}.trim_best", trim is not None and abs(trim - best) <= 1,
+               f"trim {trim} after the search, best code {best} in the model ({error:+.2f} degrees at {trim})")
+    read_at = TIMING.trim_end - 4 * TIMING.register_read
+    degrees = read_register(dump, read_at, ADDRESS_DEGREES)
+    low = read_register(dump, read_at, ADDRESS_READ_LOW)
+    high = read_register(dump, read_at, ADDRESS_READ_HIGH)
+    expected = expected_degrees(case.centre, case.gain, error) if trim is not None else None
+    agrees = degrees is not None and expected is not None and abs(degrees - expected) <= 1
+    checks.add(f"{case.name}.reading", agrees and abs(degrees / 8 - error) <= READING_MAX_DEG,
+               f"{fmt_eighths(degrees)} degrees (R {low}, Rcal {high}) at {error:+.3f} degrees in the model,"
+               f" law gives {fmt_eighths(expected)}")
+
+
 def check_cold_start(dump, case, parameters, checks):
     stop = at_cycle(TIMING.trim_end)
     lock_edges = dump.edges(LOCK)
@@ -265,20 +369,17 @@ def check_cold_start(dump, case, parameters, checks):
     band = dump.bus(BAND_BITS, stop)
     nearest = nearest_band(parameters)
     checks.add("cold_start.band_nearest", band == nearest, f"band {band}, nearest by the table {nearest}")
-    trim_end = at_cycle(TIMING.trim_end)
-    errors = phase_errors_ps(dump.edges(REF_EDGE), dump.edges(FB_EDGE), trim_end)
+    errors = phase_errors_ps(dump.edges(REF_EDGE), dump.edges(FB_EDGE), stop)
     checks.add("cold_start.phase_settled", settled(errors),
-               f"last {errors.size} cycles before {trim_end * 1e6:.2f} us: mean {np.nanmean(errors):.2f} ps,"
+               f"last {errors.size} cycles before {stop * 1e6:.2f} us: mean {np.nanmean(errors):.2f} ps,"
                f" span {np.nanmax(errors) - np.nanmin(errors):.2f} ps")
-    trim = dump.bus(TRIM_BITS, trim_end)
-    residual = quadrature_error(trim) if trim is not None else math.inf
-    checks.add("trim.residual", abs(residual) < RESIDUAL_MAX_DEG,
-               f"trim {trim} after the search, {residual:+.2f} degrees in the model")
+    check_trim(dump, case, checks)
     for index, code in enumerate(FORCED_TRIMS):
-        at = at_cycle(TIMING.trim_end + (index + 1) * TIMING.search - 2)
+        at = at_cycle(TIMING.trim_end + (index + 1) * TIMING.reading - 2)
         reading = signed_byte(dump.bus(READ_BITS, at))
-        expected = quadrature_error(code)
-        checks.add(f"monitor.sign_trim{code}", sign_agrees(reading, expected), f"reading {reading} half codes at {expected:+.2f} degrees")
+        expected = quadrature_error(code, case.qerr_raw)
+        checks.add(f"monitor.reading_trim{code}", reading_agrees(reading, expected),
+                   f"{fmt_eighths(reading)} degrees at {expected:+.3f} degrees in the model")
 
 
 def check_failed_search(dump, case, checks):
@@ -309,6 +410,10 @@ def check_lock_hold(dump, case, checks):
 
 def fmt_us(times):
     return ", ".join(f"{time * 1e6:.2f} us" for time in times) or "never"
+
+
+def fmt_eighths(value):
+    return "none" if value is None else f"{value / 8:+.3f}"
 
 
 def fmt_delay(delay):
@@ -376,10 +481,13 @@ def main(argv=None):
         for case, (dump, cpu) in zip(chosen, outcomes):
             print(f"run {case.name}: {case.tstop * 1e6:.1f} us simulated, {cpu:.0f} s of CPU")
             if case.name == "cold_start":
+                check_detector_window(dump, case, checks)
                 check_cold_start(dump, case, parameters, checks)
             elif case.name == "failed_search":
                 flagged = check_failed_search(dump, case, checks)
             elif case.name == "lock_loss":
+                check_detector_window(dump, case, checks)
+                check_trim(dump, case, checks)
                 check_lock_loss(dump, case, checks)
             if case.name == "cold_start":
                 check_lock_hold(dump, case, checks)

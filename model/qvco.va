@@ -102,10 +102,10 @@ parameter real fb_edge = 0.005;             // fb edge, about 7 ps at 250 MHz
 parameter real c_vtune = 0.35e-12;          // varactors while the ring runs
 parameter real scale = 1e-12;               // charge of one cycle on the phase node
 parameter real t_reset = 10e-12;
-parameter real c_level = 1e-9;              // charge scale of the fb level node
+parameter real c_level = 1e-9;              // charge scale on the level node
 parameter real t_level = 1e-12;
 
-real band_code, trim_code, run, x, share, f_low, f_high, frequency, lag;
+real band_code, trim_code, run, x, share, f_low, f_high, frequency, lag, fb_level;
 
 analog begin
   // CODES
@@ -150,12 +150,13 @@ analog begin
   I(cycles, vss) <+ (1 - run)*scale/t_reset*V(cycles, vss);
 
   // FB
-  // The time step follows the charge error of reactive states only. fb is therefore taken from a
-  // node with a large charge that tracks the level within t_level, so every fb edge gets time points.
-  // The level sits between 1 and 2 to keep the charge error relative.
-  I(level, vss) <+ c_level*ddt(V(level, vss));
-  I(level, vss) <+ c_level/t_level*(V(level, vss) - 1.5 + 0.5*tanh(cos(2*`M_PI*V(cycles, vss))/fb_edge));
-  V(fb, vss) <+ V(vclk, vss)*(V(level, vss) - 1);
+  // fb follows the phase directly. With a node that tracked it through t_level (1 ps), the
+  // trapezoidal rule rang after every edge at the steps taken between edges. The charge
+  // c_level x level stays on the level node, now through a conductance, so it adds no time constant.
+  fb_level = 1.5 - 0.5*tanh(cos(2*`M_PI*V(cycles, vss))/fb_edge);
+  I(level, vss) <+ ddt(c_level*fb_level);
+  I(level, vss) <+ c_level/t_level*V(level, vss);
+  V(fb, vss) <+ V(vclk, vss)*(fb_level - 1);
   I(vtune, vss) <+ c_vtune*ddt(V(vtune, vss));
 
   // QUADRATURE

@@ -7,8 +7,10 @@ module kisqua_ctrl #(
   parameter int LOCK_QUALIFY  = 1024,
   parameter int WINDOW        = 2048,
   parameter int TARGET        = 2048,
-  parameter int CODE_SETTLE   = 1,
-  parameter int LONG_SETTLE   = 3
+  parameter int DAC_SETTLE    = 0,
+  parameter int CHOP_SETTLE   = 0,
+  parameter int SLOW_SETTLE   = 2,
+  parameter int CAL_ANGLE     = 90
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -25,6 +27,7 @@ module kisqua_ctrl #(
   output logic       div_rst_n,
   output logic       mon_en,
   output logic       chop,
+  output logic       cal,
   output logic [6:0] dac,
   output logic       lock,
   output logic       cal_fail
@@ -49,14 +52,20 @@ module kisqua_ctrl #(
   logic              lock_enable;
   logic              cal_done;
   logic              sequencer_busy;
+  logic              read_start;
+  logic              reading_done;
+  logic              quadrature_busy;
+  logic              search_start;
+  logic              search_busy;
+  logic              chop_toggle;
   logic              monitor_start;
-  logic              monitor_sign;
   logic              monitor_done;
-  logic signed [7:0] reading;
-  logic signed [7:0] residual;
+  logic signed [7:0] degrees;
+  logic signed [7:0] reading_low;
+  logic signed [7:0] reading_high;
+  logic [8:0]        centre;
   logic [5:0]        search_trim;
   logic              trim_done;
-  logic              trim_busy;
 
   // RESETS
   reset_sync u_ref_reset (
@@ -85,18 +94,23 @@ module kisqua_ctrl #(
     .force_trim  (force_trim),
     .trim_start  (trim_start),
     .auto_trim   (auto_trim),
+    .read_start  (read_start),
     .forced_band (forced_band),
     .forced_trim (forced_trim),
     .tolerance   (tolerance),
     .lock        (lock),
     .cal_fail    (cal_fail),
     .cal_done    (cal_done),
-    .trim_done   (trim_done),
-    .busy        (sequencer_busy || trim_busy),
-    .band        (band),
-    .trim        (trim),
-    .residual    (residual),
-    .count       (count)
+    .trim_done    (trim_done),
+    .busy         (sequencer_busy || quadrature_busy),
+    .reading_done (reading_done),
+    .band         (band),
+    .trim         (trim),
+    .degrees      (degrees),
+    .reading_low  (reading_low),
+    .reading_high (reading_high),
+    .centre       (centre),
+    .count        (count)
   );
 
   // SEQUENCER AND BAND SEARCH
@@ -152,38 +166,61 @@ module kisqua_ctrl #(
   );
 
   // QUADRATURE TRIM
-  trim_search u_trim (
-    .clk           (ref_clk),
-    .rst_n         (ref_rst_n),
-    .active        (lock_enable),
-    .lock          (lock),
-    .start         (trim_start),
-    .auto_start    (auto_trim),
-    .monitor_start (monitor_start),
-    .monitor_sign  (monitor_sign),
-    .monitor_done  (monitor_done),
-    .reading       (reading),
-    .mon_en        (mon_en),
-    .trim          (search_trim),
-    .residual      (residual),
-    .trim_done     (trim_done),
-    .busy          (trim_busy)
+  quadrature_control u_quadrature (
+    .clk          (ref_clk),
+    .rst_n        (ref_rst_n),
+    .active       (lock_enable),
+    .lock         (lock),
+    .trim_request (trim_start),
+    .read_request (read_start),
+    .auto_trim    (auto_trim),
+    .search_done  (trim_done),
+    .read_done    (monitor_done),
+    .search_start (search_start),
+    .read_start   (monitor_start),
+    .mon_en       (mon_en),
+    .reading_done (reading_done),
+    .busy         (quadrature_busy)
+  );
+
+  trim_search #(
+    .CHOP_SETTLE (CHOP_SETTLE),
+    .SLOW_SETTLE (SLOW_SETTLE)
+  ) u_trim (
+    .clk         (ref_clk),
+    .rst_n       (ref_rst_n),
+    .abort       (!lock_enable),
+    .start       (search_start),
+    .cmp_out     (cmp_out),
+    .chop        (chop),
+    .chop_toggle (chop_toggle),
+    .trim        (search_trim),
+    .busy        (search_busy),
+    .done        (trim_done)
   );
 
   monitor_search #(
-    .CODE_SETTLE (CODE_SETTLE),
-    .LONG_SETTLE (LONG_SETTLE)
+    .DAC_SETTLE  (DAC_SETTLE),
+    .CHOP_SETTLE (CHOP_SETTLE),
+    .SLOW_SETTLE (SLOW_SETTLE),
+    .CAL_ANGLE   (CAL_ANGLE)
   ) u_monitor (
-    .clk       (ref_clk),
-    .rst_n     (ref_rst_n),
-    .abort     (!lock_enable),
-    .start     (monitor_start),
-    .sign_only (monitor_sign),
-    .cmp_out   (cmp_out),
-    .chop      (chop),
-    .dac       (dac),
-    .done      (monitor_done),
-    .reading   (reading)
+    .clk          (ref_clk),
+    .rst_n        (ref_rst_n),
+    .abort        (!lock_enable),
+    .start        (monitor_start),
+    .hold         (search_busy),
+    .chop_toggle  (chop_toggle),
+    .cmp_out      (cmp_out),
+    .chop         (chop),
+    .cal          (cal),
+    .dac          (dac),
+    .busy         (),
+    .done         (monitor_done),
+    .degrees      (degrees),
+    .reading_low  (reading_low),
+    .reading_high (reading_high),
+    .centre       (centre)
   );
 
   // FORCED CODES

@@ -1,105 +1,103 @@
-// Successive approximation of the quadrature trim on the monitor's sign.
+// Successive approximation of the quadrature trim on the monitor's sign at its centre code.
 module trim_search #(
-  parameter int CORRECTIONS = 3   // residual readings that may step the code down
+  parameter int CHOP_SETTLE = 0,   // reference cycles after a chop change
+  parameter int SLOW_SETTLE = 2,   // reference cycles after a trim or en change, at least 1
+  parameter int PAIRED_BITS = 2    // low bits decided in both chop states
 ) (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              active,        // sequencer in run, low aborts
-  input  logic              lock,
-  input  logic              start,         // register request
-  input  logic              auto_start,    // search after the first lock
-  output logic              monitor_start,
-  output logic              monitor_sign,  // sign decisions in place of a full reading
-  input  logic              monitor_done,
-  input  logic signed [7:0] reading,
-  output logic              mon_en,
-  output logic [5:0]        trim,
-  output logic signed [7:0] residual,
-  output logic              trim_done,
-  output logic              busy
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       abort,
+  input  logic       start,
+  input  logic       cmp_out,
+  input  logic       chop,         // chop state of the decision in cmp_out
+  output logic       chop_toggle,  // flips chop on the next edge
+  output logic [5:0] trim,
+  output logic       busy,
+  output logic       done          // from the final code to the next start
 );
 
-  typedef enum logic [1:0] {IDLE, STEP, RESIDUAL} state_t;
+  localparam int TIMER_WIDTH = $clog2((SLOW_SETTLE > CHOP_SETTLE ? SLOW_SETTLE : CHOP_SETTLE) + 1) + 1;
 
-  state_t     state;
-  logic [2:0] bit_index;
-  logic       requested;
-  logic       first_lock;
-  logic [5:0] code;
-  logic [1:0] corrections;
+  typedef enum logic [1:0] {IDLE, WAIT, DECIDE} state_t;
 
-  // A positive reading means Q lags more than 90 degrees, so the bit under test is cleared.
-  assign code = reading > 0 ? trim & ~(6'd1 << bit_index) : trim;
-  assign busy = state != IDLE;
+  state_t                 state;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic [2:0]             bit_index;
+  logic [5:0]             kept;           // code before the search, restored on abort
+  logic                   second;         // second decision of a pair
+  logic                   first_lag;
+  logic                   lag;
+  logic                   paired;
+  logic [5:0]             code;
+
+  // A lag clears the bit under test. With chop low the decision is lag when the code sits below
+  // the trip point, with chop high when it sits above. A pair clears it only when both agree, so a
+  // sign inside the centre code's rounding keeps the bit.
+  assign lag    = chop ? cmp_out : !cmp_out;
+  assign paired = bit_index < 3'(PAIRED_BITS);
+  assign code   = (paired ? first_lag && lag : lag) ? trim & ~(6'd1 << bit_index) : trim;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state         <= IDLE;
-      bit_index     <= 3'd5;
-      requested     <= 1'b0;
-      first_lock    <= 1'b1;
-      monitor_start <= 1'b0;
-      monitor_sign  <= 1'b0;
-      mon_en        <= 1'b0;
-      trim          <= 6'd32;
-      corrections   <= '0;
-      residual      <= '0;
-      trim_done     <= 1'b0;
+      state       <= IDLE;
+      timer       <= '0;
+      bit_index   <= 3'd5;
+      kept        <= 6'd32;
+      second      <= 1'b0;
+      first_lag   <= 1'b0;
+      chop_toggle <= 1'b0;
+      trim        <= 6'd32;
+      busy        <= 1'b0;
+      done        <= 1'b0;
     end else begin
-      monitor_start <= 1'b0;
-      if (start) requested <= 1'b1;
+      chop_toggle <= 1'b0;
 
-      if (!active) begin
-        state      <= IDLE;
-        requested  <= start;
-        first_lock <= 1'b1;
-        mon_en     <= 1'b0;
-        trim_done  <= 1'b0;
+      if (abort) begin
+        if (busy) trim <= kept;
+        state <= IDLE;
+        busy  <= 1'b0;
+        done  <= 1'b0;
       end else begin
         case (state)
           IDLE:
-            if (lock && (requested || (auto_start && first_lock))) begin
-              requested     <= 1'b0;
-              first_lock    <= 1'b0;
-              trim_done     <= 1'b0;
-              mon_en        <= 1'b1;
-              trim          <= 6'b100000;
-              bit_index     <= 3'd5;
-              monitor_start <= 1'b1;
-              monitor_sign  <= 1'b0;
-              state         <= STEP;
+            if (start) begin
+              kept      <= trim;
+              trim      <= 6'b100000;
+              bit_index <= 3'd5;
+              second    <= 1'b0;
+              busy      <= 1'b1;
+              done      <= 1'b0;
+              timer     <= TIMER_WIDTH'(SLOW_SETTLE - 1);
+              state     <= WAIT;
             end
 
-          // Bit 5 takes a full reading, which also gives the monitor its centre code, and the
-          // lower bits only the sign at that centre.
-          STEP:
-            if (monitor_done) begin
-              monitor_start <= 1'b1;
-              if (bit_index != 0) begin
-                trim         <= code | (6'd1 << (bit_index - 1'b1));
-                bit_index    <= bit_index - 1'b1;
-                monitor_sign <= 1'b1;
-              end else begin
-                trim         <= code;
-                monitor_sign <= 1'b0;
-                corrections  <= 2'(CORRECTIONS);
-                state        <= RESIDUAL;
-              end
+          // The edge that ends the count is the one before the sample, which is where the chop
+          // flip of a pair is asked for, so that it lands with the sample.
+          WAIT:
+            if (timer == 0) begin
+              chop_toggle <= paired && !second;
+              state       <= DECIDE;
+            end else begin
+              timer <= timer - 1'b1;
             end
 
-          // The chop-high gain is the larger one, so the centre sits on the lag side of the
-          // zero-skew level and a sign step can keep a code that lags by a few tenths of a
-          // degree. A positive residual steps the code down and reads again.
-          RESIDUAL:
-            if (monitor_done && reading > 0 && trim != 0 && corrections != 0) begin
-              trim          <= trim - 1'b1;
-              corrections   <= corrections - 1'b1;
-              monitor_start <= 1'b1;
-            end else if (monitor_done) begin
-              residual  <= reading;
-              mon_en    <= 1'b0;
-              trim_done <= 1'b1;
-              state     <= IDLE;
+          DECIDE:
+            if (paired && !second) begin
+              first_lag <= lag;
+              second    <= 1'b1;
+              timer     <= TIMER_WIDTH'(CHOP_SETTLE - 1);
+              if (CHOP_SETTLE != 0) state <= WAIT;
+            end else if (bit_index != 0) begin
+              trim      <= code | (6'd1 << (bit_index - 1'b1));
+              bit_index <= bit_index - 1'b1;
+              second    <= 1'b0;
+              timer     <= TIMER_WIDTH'(SLOW_SETTLE - 1);
+              state     <= WAIT;
+            end else begin
+              trim  <= code;
+              busy  <= 1'b0;
+              done  <= 1'b1;
+              state <= IDLE;
             end
 
           default:

@@ -98,7 +98,48 @@ def test_quadrature_error_follows_the_trim_law():
     assert bench.quadrature_error(0, raw=0) == pytest.approx(-10.8)
     assert bench.quadrature_error(63, raw=0) == pytest.approx(10.85)
     assert bench.quadrature_error(8, raw=3) == pytest.approx(79.2 + 2.75 + 3 - 90)
-    assert bench.quadrature_error(56) > 0 > bench.quadrature_error(8)
+    assert bench.quadrature_error(48) > 0 > bench.quadrature_error(8)
+
+
+@pytest.mark.parametrize("raw, best", [(3.0, 23), (0.0, 31), (-3.0, 40)])
+def test_best_trim_of_the_model(raw, best):
+    # raw 3: code 22 leaves -0.236 degrees and 23 +0.108; raw 0: 31 leaves -0.14 and 32 +0.16;
+    # raw -3: 40 leaves +0.044
+    assert bench.best_trim(raw) == best
+
+
+# MONITOR LAW
+
+def test_trip_code_is_the_floor_on_the_ladder():
+    assert bench.trip_code(64, 4, chopped=0, cal=0, error_deg=1.1) == 68
+    assert bench.trip_code(64, 4, chopped=1, cal=0, error_deg=1.1) == 59
+    assert bench.trip_code(64, 4, chopped=0, cal=1, error_deg=1.1) == 90
+    assert bench.trip_code(64, 4, chopped=0, cal=0, error_deg=20) == 127
+    assert bench.trip_code(64, 4, chopped=1, cal=0, error_deg=20) == 0
+
+
+@pytest.mark.parametrize("error, eighths", [(2.0, 16), (-2.0, -16)])
+def test_degrees_of_a_known_reading(error, eighths):
+    # centre 64.3, gain 4: trip codes 94 and 33 with cal, 72 and 56 without (both signs mirrored),
+    # so R = +-16 and Rcal - R = 45, and 5.625 x 16 / 45 = 2.0 degrees
+    assert bench.expected_degrees(64.3, 4, error) == eighths
+
+
+@pytest.mark.parametrize("gain", [2.5, 4.0, 6.0])
+def test_degrees_do_not_follow_the_gain(gain):
+    assert abs(bench.expected_degrees(64.3, gain, 3.1) / 8 - 3.1) < 0.25
+
+
+def test_degrees_saturate_and_flag_a_missing_gain():
+    assert bench.expected_degrees(64, 6, 12.0) == 127
+    assert bench.expected_degrees(64, 6, -12.0) == -127
+    assert bench.expected_degrees(64, 0, 2.0) == -128
+
+
+@pytest.mark.parametrize("reading, error, agrees", [
+    (16, 2.0, True), (-16, -2.0, True), (16, 2.5, False), (-16, 2.0, False), (0, 0.1, False), (None, 2.0, False)])
+def test_reading_agrees_with_the_model(reading, error, agrees):
+    assert bench.reading_agrees(reading, error) == agrees
 
 
 def test_card_without_every_band_fails(request):
@@ -248,6 +289,83 @@ def test_lock_hold_stays_high(falls, failures):
     case = bench.Case("lock_hold", 120e-6, t_open=80e-6)
     bench.check_lock_hold(lock_dump(rises=[70e-6], falls=falls), case, checks)
     assert checks.failures == failures
+
+
+def bus_dump(changes):
+    """Dump of the trim and read-back buses from (time, trim, read byte) entries, lock and fail low."""
+    signals = {name: [] for name in bench.TRIM_BITS + bench.READ_BITS + ["d_lock", "d_fail"]}
+    signals["d_lock"].append((0.0, 0))
+    signals["d_fail"].append((0.0, 0))
+    for time, trim, byte in changes:
+        for index, name in enumerate(bench.TRIM_BITS):
+            signals[name].append((time, (trim >> (5 - index)) & 1))
+        for index, name in enumerate(bench.READ_BITS):
+            signals[name].append((time, (byte >> (7 - index)) & 1))
+    return Dump(signals)
+
+
+def trim_case_dump(trim, degrees, low=0, high=45):
+    start = bench.TIMING.trim_end - 4 * bench.TIMING.register_read
+    values = [degrees & 0xFF, low & 0xFF, high & 0xFF]
+    changes = [(0.0, 32, 0)]
+    for index, value in enumerate(values):
+        changes.append((bench.at_cycle(start + index * bench.TIMING.register_read + 1), trim, value))
+    return bus_dump(changes)
+
+
+def test_trim_check_passes_the_best_code_and_its_reading():
+    case = bench.Case("cold_start", 1e-4, centre=66.4, gain=2.7)
+    error = bench.quadrature_error(23)
+    checks = bench.Checks()
+    bench.check_trim(trim_case_dump(23, bench.expected_degrees(66.4, 2.7, error)), case, checks)
+    assert checks.failures == 0
+
+
+@pytest.mark.parametrize("trim, degrees", [(25, None), (23, 16), (23, -2)])
+def test_trim_check_fails_a_far_code_or_a_wrong_reading(trim, degrees):
+    case = bench.Case("cold_start", 1e-4, centre=66.4, gain=2.7)
+    if degrees is None:
+        degrees = bench.expected_degrees(66.4, 2.7, bench.quadrature_error(trim))
+    checks = bench.Checks()
+    bench.check_trim(trim_case_dump(trim, degrees), case, checks)
+    assert checks.failures == 1
+
+
+def test_trim_check_fails_without_a_read_back():
+    case = bench.Case("cold_start", 1e-4)
+    signals = {name: [(0.0, None)] for name in bench.TRIM_BITS + bench.READ_BITS}
+    checks = bench.Checks()
+    bench.check_trim(Dump(signals), case, checks)
+    assert checks.failures == 2
+
+
+def test_cold_start_reads_the_registers_and_both_forced_codes():
+    cold = bench.cases(bench.read_card())[0]
+    assert cold.name == "cold_start" and (cold.centre, cold.gain) == (66.4, 2.7)
+    forced = [data for _, address, data, write in cold.writes if address == bench.ADDRESS_TRIM_FORCED and write]
+    assert forced == list(bench.FORCED_TRIMS)
+    reads = [address for _, address, _, write in cold.writes if not write]
+    assert reads[:3] == [bench.ADDRESS_DEGREES, bench.ADDRESS_READ_LOW, bench.ADDRESS_READ_HIGH]
+
+
+def hold_dump(falls):
+    changes = [(0.0, 0), (12e-6, 1)] + [(time, level) for fall in falls for time, level in ((fall, 0),)]
+    return Dump({"d_hold": changes})
+
+
+@pytest.mark.parametrize("falls, failures", [([80.1e-6], 0), ([79.0e-6], 1), ([], 1), ([97e-6], 1)])
+def test_cal_hold_must_fall_inside_the_detector_window(falls, failures):
+    case = bench.Case("cold_start", 1.2e-4, t_open=96e-6, detector_from=79.6e-6)
+    checks = bench.Checks()
+    bench.check_detector_window(hold_dump(falls), case, checks)
+    assert checks.failures == failures
+
+
+def test_detector_pulses_reach_the_cut():
+    case = bench.Case("cold_start", 1.2e-4, t_open=96e-6, detector_from=79.6e-6)
+    assert case.detector_pulses() * 4e-9 >= 96e-6 - 79.6e-6
+    assert case.detector_pulses() * 4e-9 < 96e-6 - 79.6e-6 + 8e-9
+    assert bench.Case("failed_search", 8e-5).detector_pulses() == 0
 
 
 def test_register_writes_land_on_falling_ref_edges():

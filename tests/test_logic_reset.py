@@ -56,8 +56,8 @@ def test_clean_rtl_has_no_unknown_output(tmp_path):
 
 
 @pytest.mark.parametrize("file_name, line, bits", [
-    ("monitor_search.sv", "      dac       <= '0;", 7),
-    ("trim_search.sv", "      trim          <= 6'd32;", 6),
+    ("monitor_search.sv", "      dac          <= 7'd64;", 7),
+    ("trim_search.sv", "      trim        <= 6'd32;", 12),
 ])
 def test_unreset_output_is_counted(tmp_path, file_name, line, bits):
     count, output = logic_reset.run(copy_without(tmp_path, file_name, line), TESTBENCH, str(tmp_path / "work"))
@@ -71,7 +71,7 @@ def test_main_prints_the_figure(tmp_path, capsys):
 
 
 def test_main_prints_the_count_of_an_unreset_copy(tmp_path, capsys):
-    rtl = copy_without(tmp_path, "monitor_search.sv", "      dac       <= '0;")
+    rtl = copy_without(tmp_path, "monitor_search.sv", "      dac          <= 7'd64;")
     assert logic_reset.main(["--rtl", rtl, "--testbench", TESTBENCH, "--work", str(tmp_path / "work")]) == 0
     assert capsys.readouterr().out == "reset_unknowns = 7\n"
 

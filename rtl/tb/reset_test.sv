@@ -18,18 +18,20 @@ module reset_test;
   logic       div_rst_n;
   logic       mon_en;
   logic       chop;
+  logic       cal;
   logic [6:0] dac;
   logic       lock;
   logic       cal_fail;
 
-  logic [32:0] outputs;
-  logic [32:0] unknown;
-  int          ref_edges;
-  int          fb_edges;
+  logic [33:0]  outputs;
+  logic [33:0]  unknown;
+  logic [127:0] register_unknown;   // bit 8 x address + bit
+  int           ref_edges;
+  int           fb_edges;
 
   kisqua_ctrl dut (.*);
 
-  assign outputs = {reg_rdata, en, band, trim, cal_hold, div_rst_n, mon_en, chop, dac, lock, cal_fail};
+  assign outputs = {reg_rdata, en, band, trim, cal_hold, div_rst_n, mon_en, chop, cal, dac, lock, cal_fail};
 
   // CLOCKS
   // Both clocks start unknown, and fb runs at an unrelated 243 MHz.
@@ -56,10 +58,25 @@ module reset_test;
       end
   endtask
 
+  // Reads every address and notes the register bits that are unknown.
+  task automatic check_registers(input string moment);
+    for (int address = 0; address < 16; address++) begin
+      @(negedge ref_clk) reg_addr = 4'(address);
+      @(negedge ref_clk);
+      for (int i = 0; i < 8; i++)
+        if ($isunknown(reg_rdata[i]) && !register_unknown[8 * address + i]) begin
+          register_unknown[8 * address + i] = 1'b1;
+          $display("unknown register bit %0d of address %0d %s", i, address, moment);
+        end
+    end
+    @(negedge ref_clk) reg_addr = 4'h4;
+  endtask
+
   // RESET SEQUENCE
   initial begin
-    unknown   = '0;
-    ref_edges = 0;
+    unknown          = '0;
+    register_unknown = '0;
+    ref_edges        = 0;
     fb_edges  = 0;
     rst_n     = 1'bx;
     cmp_out   = 1'bx;
@@ -90,14 +107,16 @@ module reset_test;
     @(negedge ref_clk) rst_n = 1'b1;
     repeat (4) @(posedge ref_clk);
     #1 check("4 cycles after reset");
+    check_registers("after reset");
     repeat (100) @(posedge ref_clk);
     #1 check("100 cycles after reset");
     repeat (4000) @(posedge ref_clk);
     #1 check("4100 cycles after reset");
+    check_registers("4100 cycles after reset");
 
     if (ref_edges < 4000 || fb_edges < 4000)
       $fatal(1, "the clocks did not run (%0d reference and %0d fb edges)", ref_edges, fb_edges);
-    $display("reset_unknowns = %0d", $countones(unknown));
+    $display("reset_unknowns = %0d", $countones(unknown) + $countones(register_unknown));
     $finish;
   end
 

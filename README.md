@@ -90,22 +90,30 @@ committed copy was made by the same script from the record of the `loop` run at 
 `rtl/` holds the calibration logic, with `kisqua_ctrl` on top (design note: calibration logic). After
 reset it enables the analog blocks, parks vtune with cal_hold, searches the band by successive
 approximation on an fb count over 2048 reference cycles (2.93 MHz a count), keeps the nearest of the
-found band and its neighbours, releases cal_hold and watches lock. After the first lock it takes a full
-chopped reading of the monitor at trim 32, sets the lower trim bits from sign decisions at that
-reading's centre code, and steps the code down while the residual reading stays positive. Yosys (`read_slang`, `synth -top kisqua_ctrl`) gives
-1445 cells, 277 of them flip-flops, and no latch.
+found band and its neighbours, releases cal_hold and watches lock. After the first lock it takes a
+monitor reading, searches the trim code and takes a second reading. A reading finds the chopped trip
+codes with cal low and high and gives the quadrature error in degrees as CAL x R / (Rcal - R), which
+needs no knowledge of the monitor's gain (41 reference cycles). The search decides each trim bit on the
+monitor's sign at the centre code of the last reading, the last two bits in both chop states, and takes
+20 reference cycles (80 ns) from its start to trim_done, which is the product's trim calibration time.
+Yosys (`read_slang`, `synth -top kisqua_ctrl`) gives 2199 cells, 342 of them flip-flops, and no latch.
 
-The logic bench (`logic`, `python3 -m kisqua.logic_bench`) runs the RTL in Icarus through d_cosim around
-the loop model at typical. The QVCO and its divider chain are one phase-domain Verilog-A block
-(`model/qvco.va`, compiled by `make` with OpenVAF) whose band table `model/qvco_typ.spice` is written by
-`python3 -m kisqua.qvco_table` from the tune bench at typical, and `model/qmon.spice` gives cmp_out from
-the quadrature error by the ladder's law. Figures from the model, bench `logic`:
+The logic bench (`logic`, `python3 -m kisqua.logic_reset && python3 -m kisqua.logic_bench`) runs the RTL
+in Icarus through d_cosim around the loop model at typical, with every wait of `kisqua_ctrl` at its
+product value. The QVCO and its divider chain are one phase-domain Verilog-A block (`model/qvco.va`,
+compiled by `make` with OpenVAF) whose band table `model/qvco_typ.spice` is written by
+`python3 -m kisqua.qvco_table` from the tune bench at typical, and `model/qmon.spice` gives cmp_out by
+the monitor's trip-code law. The bench holds the detector's inputs low while the divider is in reset,
+while cal_hold parks the pump and after it opens the loop, and gives the detector its pulse reference
+only from 79.6 us (half a us before cal_hold falls) to the cut (note: logic bench run time). Figures
+from the model, bench `logic`, run `build/lg/new2` on this branch:
 
 | case | result |
 |---|---|
-| cold start from vtune 0.25 V | band 12, the nearest to 6.000 GHz by the table; lock at 92.4 us; phase error -0.24 ps mean, 0.13 ps span; trim 22 (-0.24 degree in the model); monitor readings -48 and +86 half codes at trim 8 and 56; lock held for 26 us with the loop opened at 6.000 GHz |
-| failed search, every band 0.75 GHz up | cal_fail at 71.6 us, lock never high |
-| loss of lock, loop opened with the oscillator at 6.002 GHz | lock cleared 24.06 us after the cut (25.0 us allowed) |
+| cold start from vtune 0.25 V, monitor centre 66.4 codes, gain 2.7 codes a degree | band 12, the nearest to 6.000 GHz by the table; lock at 92.42 us; phase error 0.01 ps mean, 0.26 ps span; trim 23, the best code in the model (+0.11 degree); reading 0.000 degree; readings -5.125 and +8.500 degrees at forced trims 8 and 48 (-5.050 and +8.722 in the model); lock held for 26 us with the loop opened at 6.000 GHz |
+| failed search, every band 0.75 GHz up | cal_fail, lock never high |
+| loss of lock, monitor centre 61.8 codes, gain 5.6 codes a degree | trim 22 (best 23, -0.24 degree), reading -0.250 degree; lock cleared 14.99 us after the loop was opened with the oscillator at 6.002 GHz (25.0 us allowed) |
+| CPU | 56 s cold start, 13 s failed search, 53 s loss of lock; 125 s for the whole bench with the reset test, against 922 s before on the same machine |
 
 The bench prints failures = 0 and failed_search_flagged = 1, and the reset test in the same bench
 reset_unknowns = 0. The Icarus figures below come from testbenches with behavioural models of the loop
@@ -113,10 +121,13 @@ and of qmon written in the testbench (`make rtl-test`).
 
 | figure | value | run |
 |---|---|---|
-| output bits unknown after reset | 0 of 33 | `python3 -m kisqua.logic_reset` (bench `logic`) |
+| output and register bits unknown after reset | 0 of 34 and 0 of 128 | `python3 -m kisqua.logic_reset` (bench `logic`) |
 | failed checks of the sequence testbench | 0 | `rtl/tb/sequence_test.sv` |
 | cold start to lock | 92.5 us | sequence testbench |
-| lock cleared after +2 MHz and -2 MHz at the output | 12.0 us, 12.0 us | sequence testbench |
+| trim search | 20 reference cycles (80 ns) | sequence testbench |
+| searches more than one trim step from the best code, centre 61 to 67 codes, gain 2.5 to 6 codes a degree, skew -8 to +8 degrees | 0 of 4264 | sequence testbench |
+| largest reading error over the same sweep | 0.196 degree | sequence testbench |
+| lock cleared after +2 MHz and -2 MHz at the output | 12.0 us, 23.9 us | sequence testbench |
 | band search with every band at 6.24 GHz or above | cal_fail, lock never asserted | sequence testbench |
 
 Registers are written on the rising ref_clk edge with reg_write high. Read data appears on reg_rdata one
@@ -124,17 +135,20 @@ cycle after reg_addr.
 
 | address | name | bits | reset | access | meaning |
 |---|---|---|---|---|---|
-| 0x0 | control | 0 enable, 1 calibrate, 2 force_band, 3 force_trim, 4 trim_start, 5 auto_trim | 0x21 | read/write; bits 1 and 4 write only, read 0 | enable runs the sequence by itself, and clearing it drops en, cal_hold, div_rst_n, mon_en and lock. Writing 1 to calibrate restarts from the park step. force_band and force_trim put registers 0x1 and 0x2 on band and trim. Writing 1 to trim_start requests a trim search, which runs once locked. auto_trim starts the trim search after the first lock of each calibration. |
+| 0x0 | control | 0 enable, 1 calibrate, 2 force_band, 3 force_trim, 4 trim_start, 5 auto_trim, 6 read_start | 0x21 | read/write; bits 1, 4 and 6 write only, read 0 | enable runs the sequence by itself, and clearing it drops en, cal_hold, div_rst_n, mon_en and lock. Writing 1 to calibrate restarts from the park step. force_band and force_trim put registers 0x1 and 0x2 on band and trim. Writing 1 to trim_start requests a trim search and to read_start a monitor reading; both run once locked. auto_trim runs a reading, the trim search and a reading after the first lock of each calibration, and a reading after a requested search. |
 | 0x1 | forced band | 4:0 | 0x10 | read/write | band code while force_band is set |
 | 0x2 | forced trim | 5:0 | 0x20 | read/write | trim code while force_trim is set |
 | 0x3 | tolerance | 7:0 | 0x0C | read/write | largest distance of the nearest band's count from 2048, in counts |
-| 0x4 | status | 0 lock, 1 cal_fail, 2 cal_done, 3 trim_done, 4 busy | 0x00 | read only | cal_done is set when the band search ends, passed or failed |
+| 0x4 | status | 0 lock, 1 cal_fail, 2 cal_done, 3 trim_done, 4 busy, 5 reading_done | 0x00 | read only | cal_done is set when the band search ends, passed or failed; trim_done and reading_done are cleared when a search or reading starts |
 | 0x5 | band in use | 4:0 | 0x10 | read only | band code on the output |
 | 0x6 | trim in use | 5:0 | 0x20 | read only | trim code on the output |
-| 0x7 | monitor reading | 7:0, signed | 0x00 | read only | residual after the trim search, T0 - T1 in half codes, positive when Q lags |
+| 0x7 | quadrature error | 7:0, signed | 0x00 | read only | last reading in 1/8 degree, positive when Q lags, saturating at +-127; -128 when Rcal <= R (no gain) |
 | 0x8 | count, low byte | 7:0 | 0x00 | read only | last frequency count, bits 7:0 |
 | 0x9 | count, high byte | 3:0 | 0x00 | read only | last frequency count, bits 11:8 |
-| 0xA to 0xF | | | 0x00 | read only | read as 0 |
+| 0xA | reading, cal low | 7:0, signed | 0x00 | read only | R = T0 - T1 of the last reading, in codes |
+| 0xB | reading, cal high | 7:0, signed | 0x00 | read only | Rcal = T0 - T1 with cal high, in codes |
+| 0xC | monitor centre | 7:0, signed | 0x00 | read only | (T0 + T1) / 2 less 64, in quarter codes, saturating; the trim search decides at this code |
+| 0xD to 0xF | | | 0x00 | read only | read as 0 |
 
 ## Tools
 

@@ -11,3 +11,5 @@ The centre code (T0 + T1)/2 equals the zero-skew trip code only when both chop s
 ## Fix
 
 The full reading at the final code now steps the code down while it is positive, up to three times. Because the chop-high gain is the larger one at every corner of qmon_char, the error is always on the lag side. The testbench stops at 22 after two corrections.
+
+The search has since been replaced by one that decides at the centre of a reading taken before it, with the last two bits in both chop states (note: trim search at the centre).
