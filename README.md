@@ -106,14 +106,14 @@ compiled by `make` with OpenVAF) whose band table `model/qvco_typ.spice` is writ
 the monitor's trip-code law. The bench holds the detector's inputs low while the divider is in reset,
 while cal_hold parks the pump and after it opens the loop, and gives the detector its pulse reference
 only from 79.6 us (half a us before cal_hold falls) to the cut (note: logic bench run time). Figures
-from the model, bench `logic`, run `build/lg/new2` on this branch:
+from the model, bench `logic`, `signoff sim` of commit 3c4d5a9:
 
 | case | result |
 |---|---|
 | cold start from vtune 0.25 V, monitor centre 66.4 codes, gain 2.7 codes a degree | band 12, the nearest to 6.000 GHz by the table; lock at 92.42 us; phase error 0.01 ps mean, 0.26 ps span; trim 23, the best code in the model (+0.11 degree); reading 0.000 degree; readings -5.125 and +8.500 degrees at forced trims 8 and 48 (-5.050 and +8.722 in the model); lock held for 26 us with the loop opened at 6.000 GHz |
 | failed search, every band 0.75 GHz up | cal_fail, lock never high |
 | loss of lock, monitor centre 61.8 codes, gain 5.6 codes a degree | trim 22 (best 23, -0.24 degree), reading -0.250 degree; lock cleared 14.99 us after the loop was opened with the oscillator at 6.002 GHz (25.0 us allowed) |
-| CPU | 56 s cold start, 13 s failed search, 53 s loss of lock; 125 s for the whole bench with the reset test, against 922 s before on the same machine |
+| CPU of the whole bench with the reset test | 168 s (81 s cold start, 17 s failed search, 67 s loss of lock) with a second copy of the bench running beside it; 125 s (56, 13 and 53 s) for the same deck and logic on a lighter machine, where commit a0a7155 took 922 s (316, 225 and 377 s) |
 
 The bench prints failures = 0 and failed_search_flagged = 1, and the reset test in the same bench
 reset_unknowns = 0. The Icarus figures below come from testbenches with behavioural models of the loop

@@ -1,6 +1,6 @@
 # Logic bench run time
 
-The logic bench took 922 s of CPU on an otherwise light machine (`signoff sim` of commit a0a7155, build/lg/base: 316 s cold start, 225 s failed search, 377 s loss of lock) and 39 minutes in CI's loaded run. It now takes 125 s with every case and every check kept and every wait of `kisqua_ctrl` at its product value (build/lg/new2: 56 s cold start, 13 s failed search, 53 s loss of lock, the reset test under a second). The figures are from the model at typ_1p20V_27C.
+The logic bench took 922 s of CPU on an otherwise light machine (`signoff sim` of commit a0a7155, build/lg/base: 316 s cold start, 225 s failed search, 377 s loss of lock) and 39 minutes in CI's loaded run. It now takes 125 s with every case and every check kept and every wait of `kisqua_ctrl` at its product value (build/lg/new2: 56 s cold start, 13 s failed search, 53 s loss of lock, the reset test under a second), and 168 s with a second copy of the bench running beside it (commit 3c4d5a9, build/lg/final: 81, 17 and 67 s). The fault run (tests/faults/monitor_dac_unreset.patch) took 167 s beside it and read reset_unknowns = 7. The figures are from the model at typ_1p20V_27C.
 
 ## Where the time went
 
