@@ -30,19 +30,19 @@ module quadrature_control (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= IDLE;
-      first_lock   <= 1'b1;
-      trim_pending <= 1'b0;
-      read_pending <= 1'b0;
-      search_start <= 1'b0;
-      read_start   <= 1'b0;
-      mon_en       <= 1'b0;
-      reading_done <= 1'b0;
+      state            <= IDLE;
+      first_lock       <= 1'b1;
+      trim_pending     <= 1'b0;
+      read_pending     <= 1'b0;
       search_done_last <= 1'b0;
+      search_start     <= 1'b0;
+      read_start       <= 1'b0;
+      mon_en           <= 1'b0;
+      reading_done     <= 1'b0;
     end else begin
       search_done_last <= search_done;
-      search_start <= 1'b0;
-      read_start   <= 1'b0;
+      search_start     <= 1'b0;
+      read_start       <= 1'b0;
       if (trim_request) trim_pending <= 1'b1;
       if (read_request) read_pending <= 1'b1;
 

@@ -96,7 +96,7 @@ codes with cal low and high and gives the quadrature error in degrees as CAL x R
 needs no knowledge of the monitor's gain (41 reference cycles). The search decides each trim bit on the
 monitor's sign at the centre code of the last reading, the last two bits in both chop states, and takes
 20 reference cycles (80 ns) from its start to trim_done, which is the product's trim calibration time.
-Yosys (`read_slang`, `synth -top kisqua_ctrl`) gives 2199 cells, 342 of them flip-flops, and no latch.
+Yosys (`read_slang`, `synth -top kisqua_ctrl`) gives 2200 cells, 342 of them flip-flops, and no latch.
 
 The logic bench (`logic`, `python3 -m kisqua.logic_reset && python3 -m kisqua.logic_bench`) runs the RTL
 in Icarus through d_cosim around the loop model at typical, with every wait of `kisqua_ctrl` at its

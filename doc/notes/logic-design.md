@@ -91,7 +91,7 @@ With auto_trim set, the first lock of each calibration starts a reading at the p
 | reset test, Icarus | `python3 -m kisqua.logic_reset` | reset_unknowns = 0 of 34 output bits and 128 register bits |
 | reset test, unreset copies (pytest) | `pytest tests/test_logic_reset.py` | 7 for dac, 12 for trim (6 outputs, 6 in register 0x6) |
 | sequence testbench, Icarus | `make rtl-test` | failures = 0 |
-| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top kisqua_ctrl"` | 2199 cells, 342 flip-flops, no latch |
+| synthesis | `yosys -p "read_slang rtl/*.sv; synth -top kisqua_ctrl"` | 2200 cells, 342 flip-flops, no latch |
 
 The reset testbench starts every input unknown, drives writes and comparator decisions during reset, and counts output bits that are unknown at the end of reset and 4, 100 and 4100 cycles after it, and register bits that read unknown at every address 4 and 4100 cycles after it.
 
