@@ -17,6 +17,8 @@ The phase node integrates the frequency while the divider runs:
 
 run is the level of div_rst_n. While it is low, a conductance pulls phi back to zero within t_reset, where fb is low, and after the release the first rising fb edge comes a quarter of an fb period later. fb_edge = 0.02 gives edges of about 28 ps at 250 MHz.
 
+fb follows the phase directly. An earlier version took fb from a node that tracked the level within 1 ps, so that the time step would see its edges, but the trapezoidal rule rang on that node after every edge (note: logic bench run time). The charge of the level now sits on a node of its own behind a conductance, where it still sets time points at each edge and adds no time constant.
+
 The quadrature error is an output voltage, 1 V a degree, positive when Q lags:
 
     qerr = lag(trim) + qerr_raw - 90
@@ -61,7 +63,7 @@ The trim law comes from the trim bench at typical (band 16, 0.6 V) as recorded i
 
 ## qmon model
 
-`model/qmon.spice` (subcircuit `qmon_model`) takes qerr in place of the four phases. The selected mixer sits at vzero - slope x qerr with chop low (mixer X) and vzero + slope x qerr with chop high (mixer Y), with vzero = 0.546 V and slope = 17 mV a degree. The ladder gives vlad = vdd x Rs/(96 + Rs) with Rs = 127 - code. Both settle through 1 ns. The comparator decides on the falling clk edge whether vdet + offset is above vlad, holds that on cmp_out, and is cleared while en is low. The offset is the same in both chop states, so it drops out of T0 - T1.
+`model/qmon.spice` (subcircuit `qmon_model`) takes qerr in place of the four phases and follows the transistor cell's law in codes. With chop low the trip code is centre + gain x (qerr + cal x cal_angle), with chop high centre - gain x (qerr + cal x cal_angle), so chop reverses the detector and the cal angle but not centre, which stands for the comparator, DAC and load offsets. The detector, the cal step and en settle through 1.2 ns and the offset code and chop through 0.3 ns. The comparator decides on the falling clk edge, holds the decision on cmp_out and is cleared while en is low.
 
 ## Logic bench
 
