@@ -1,320 +1,407 @@
-qmon_char: sign of the quadrature reading for a known skew on Q
+qmon_char: chopped readings with cal low and high for five skews on Q, centre, settling and currents
 
-.param t6=166.667p deg={t6/360} tedge=30p tref={24*t6}
+.param t6=166.667p deg={t6/360} tedge=30p tref={24*t6} cal_deg=5.625 skew=0
 .csparam vddc={vdd}
+.csparam cal_deg={cal_deg}
 
-* SUPPLIES
+* SUPPLY
 vsup vdd 0 {vdd}
+
+* BIAS
+* The monitor takes its 50 uA from ib_mon of the bias cell, and the other
+* outputs sink into diodes of the receiving blocks.
+vben sben 0 {vdd}
+rben sben ben 100
+xbias ben ib_feed ib_bufi ib_bufq ib_div1 ib_div2 ib_dummy ib_cp ib_mon vbvar vbcm vref vdd 0 bias
+xdf ib_feed ib_feed 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
+xdbi ib_bufi ib_bufi 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
+xdbq ib_bufq ib_bufq 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
+xdd1 ib_div1 ib_div1 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
+xdd2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=5u l=1u ng=1 m=1
+xddm ib_dummy ib_dummy 0 0 sg13_lv_nmos w=10u l=1u ng=1 m=1
+xdcp ib_cp ib_cp 0 0 sg13_lv_nmos w=20u l=1u ng=1 m=1
+cvbvar vbvar 0 20f
+cvref vref 0 20f
+xrbc1 vbcm gb1 0 rppd w=0.5u l=27u m=1 b=0
+xrbc2 vbcm gb2 0 rppd w=0.5u l=27u m=1 b=0
+xcbc1 gb1 0 cap_cmim w=8.1u l=8.1u m=1
+xcbc2 gb2 0 cap_cmim w=8.1u l=8.1u m=1
 
 * REFERENCE CLOCK, 250 MHz through a kit buffer
 vref refsrc 0 pulse(0 {vdd} 1n {tedge} {tedge} {tref/2-tedge} {tref})
 rref refsrc refin 100
 xrefbuf clk refin vdd 0 sg13g2_buf_4
-Cwclk clk 0 10f
+cwclk clk 0 10f
 
-* CONTROLS, static levels on vdd through 100 ohm
-ven ensrc 0 pwl(0 0 25n 0 {25n+tedge} {vdd})
-ren ensrc en 100
+* CONTROLS, static CMOS levels through 100 ohm
+ven sen 0 pwl(0 0 9n 0 {9n+tedge} {vdd})
+ren sen en 100
 cen en 0 0.3p
-vchop chopsrc 0 dc 0
-rchop chopsrc chop 100
+vchop schop 0 dc 0
+rchop schop chop 100
 cchop chop 0 0.3p
+vcal scal 0 dc 0
+rcal scal cal 100
+ccal cal 0 0.3p
 
-* MONITORS
-* The phases are CMOS on vdd, as clkbuf drives them. Each one is driven by two
-* sg13g2_inv_16 in parallel, because one does not reach full swing into 150 fF
-* at 6 GHz.
+* MONITOR
+* Each phase comes from two sg13g2_inv_16 in parallel into 150 fF, as clkbuf
+* drives it. One copy of the cell is run once for each skew: copies with
+* different skews in one run multiply the time points.
 
-* +2 degrees on Q
-vipp sipp 0 pulse({vdd} 0 {100p} {tedge} {tedge} {t6/2-tedge} {t6})
-ripp sipp gipp 100
-xipp0 i_p_p gipp vdd 0 sg13g2_inv_16
-xipp1 i_p_p gipp vdd 0 sg13g2_inv_16
-cipp i_p_p 0 150f
-vqpp sqpp 0 pulse({vdd} 0 {100p+t6/4+2*deg} {tedge} {tedge} {t6/2-tedge} {t6})
-rqpp sqpp gqpp 100
-xqpp0 q_p_p gqpp vdd 0 sg13g2_inv_16
-xqpp1 q_p_p gqpp vdd 0 sg13g2_inv_16
-cqpp q_p_p 0 150f
-vinp sinp 0 pulse({vdd} 0 {100p+t6/2} {tedge} {tedge} {t6/2-tedge} {t6})
-rinp sinp ginp 100
-xinp0 i_n_p ginp vdd 0 sg13g2_inv_16
-xinp1 i_n_p ginp vdd 0 sg13g2_inv_16
-cinp i_n_p 0 150f
-vqnp sqnp 0 pulse({vdd} 0 {100p+3*t6/4+2*deg} {tedge} {tedge} {t6/2-tedge} {t6})
-rqnp sqnp gqnp 100
-xqnp0 q_n_p gqnp vdd 0 sg13g2_inv_16
-xqnp1 q_n_p gqnp vdd 0 sg13g2_inv_16
-cqnp q_n_p 0 150f
-vd0p sd0p 0 dc 0
-rd0p sd0p dac0_p 100
-cd0p dac0_p 0 0.3p
-vd1p sd1p 0 dc 0
-rd1p sd1p dac1_p 100
-cd1p dac1_p 0 0.3p
-vd2p sd2p 0 dc 0
-rd2p sd2p dac2_p 100
-cd2p dac2_p 0 0.3p
-vd3p sd3p 0 dc 0
-rd3p sd3p dac3_p 100
-cd3p dac3_p 0 0.3p
-vd4p sd4p 0 dc 0
-rd4p sd4p dac4_p 100
-cd4p dac4_p 0 0.3p
-vd5p sd5p 0 dc 0
-rd5p sd5p dac5_p 100
-cd5p dac5_p 0 0.3p
-vd6p sd6p 0 dc {vdd}
-rd6p sd6p dac6_p 100
-cd6p dac6_p 0 0.3p
-vip vdd vdd_p 0
-xp i_p_p q_p_p i_n_p q_n_p dac6_p dac5_p dac4_p dac3_p dac2_p dac1_p dac0_p chop en clk cmp_p vdd_p 0 qmon
-Cwcmpp cmp_p 0 5f
-
-* no skew
-vipz sipz 0 pulse({vdd} 0 {100p} {tedge} {tedge} {t6/2-tedge} {t6})
-ripz sipz gipz 100
-xipz0 i_p_z gipz vdd 0 sg13g2_inv_16
-xipz1 i_p_z gipz vdd 0 sg13g2_inv_16
-cipz i_p_z 0 150f
-vqpz sqpz 0 pulse({vdd} 0 {100p+t6/4} {tedge} {tedge} {t6/2-tedge} {t6})
-rqpz sqpz gqpz 100
-xqpz0 q_p_z gqpz vdd 0 sg13g2_inv_16
-xqpz1 q_p_z gqpz vdd 0 sg13g2_inv_16
-cqpz q_p_z 0 150f
-vinz sinz 0 pulse({vdd} 0 {100p+t6/2} {tedge} {tedge} {t6/2-tedge} {t6})
-rinz sinz ginz 100
-xinz0 i_n_z ginz vdd 0 sg13g2_inv_16
-xinz1 i_n_z ginz vdd 0 sg13g2_inv_16
-cinz i_n_z 0 150f
-vqnz sqnz 0 pulse({vdd} 0 {100p+3*t6/4} {tedge} {tedge} {t6/2-tedge} {t6})
-rqnz sqnz gqnz 100
-xqnz0 q_n_z gqnz vdd 0 sg13g2_inv_16
-xqnz1 q_n_z gqnz vdd 0 sg13g2_inv_16
-cqnz q_n_z 0 150f
-vd0z sd0z 0 dc 0
-rd0z sd0z dac0_z 100
-cd0z dac0_z 0 0.3p
-vd1z sd1z 0 dc 0
-rd1z sd1z dac1_z 100
-cd1z dac1_z 0 0.3p
-vd2z sd2z 0 dc 0
-rd2z sd2z dac2_z 100
-cd2z dac2_z 0 0.3p
-vd3z sd3z 0 dc 0
-rd3z sd3z dac3_z 100
-cd3z dac3_z 0 0.3p
-vd4z sd4z 0 dc 0
-rd4z sd4z dac4_z 100
-cd4z dac4_z 0 0.3p
-vd5z sd5z 0 dc 0
-rd5z sd5z dac5_z 100
-cd5z dac5_z 0 0.3p
-vd6z sd6z 0 dc {vdd}
-rd6z sd6z dac6_z 100
-cd6z dac6_z 0 0.3p
-viz vdd vdd_z 0
-xz i_p_z q_p_z i_n_z q_n_z dac6_z dac5_z dac4_z dac3_z dac2_z dac1_z dac0_z chop en clk cmp_z vdd_z 0 qmon
-Cwcmpz cmp_z 0 5f
-
-* -2 degrees on Q
-vipm sipm 0 pulse({vdd} 0 {100p} {tedge} {tedge} {t6/2-tedge} {t6})
-ripm sipm gipm 100
-xipm0 i_p_m gipm vdd 0 sg13g2_inv_16
-xipm1 i_p_m gipm vdd 0 sg13g2_inv_16
-cipm i_p_m 0 150f
-vqpm sqpm 0 pulse({vdd} 0 {100p+t6/4-2*deg} {tedge} {tedge} {t6/2-tedge} {t6})
-rqpm sqpm gqpm 100
-xqpm0 q_p_m gqpm vdd 0 sg13g2_inv_16
-xqpm1 q_p_m gqpm vdd 0 sg13g2_inv_16
-cqpm q_p_m 0 150f
-vinm sinm 0 pulse({vdd} 0 {100p+t6/2} {tedge} {tedge} {t6/2-tedge} {t6})
-rinm sinm ginm 100
-xinm0 i_n_m ginm vdd 0 sg13g2_inv_16
-xinm1 i_n_m ginm vdd 0 sg13g2_inv_16
-cinm i_n_m 0 150f
-vqnm sqnm 0 pulse({vdd} 0 {100p+3*t6/4-2*deg} {tedge} {tedge} {t6/2-tedge} {t6})
-rqnm sqnm gqnm 100
-xqnm0 q_n_m gqnm vdd 0 sg13g2_inv_16
-xqnm1 q_n_m gqnm vdd 0 sg13g2_inv_16
-cqnm q_n_m 0 150f
-vd0m sd0m 0 dc 0
-rd0m sd0m dac0_m 100
-cd0m dac0_m 0 0.3p
-vd1m sd1m 0 dc 0
-rd1m sd1m dac1_m 100
-cd1m dac1_m 0 0.3p
-vd2m sd2m 0 dc 0
-rd2m sd2m dac2_m 100
-cd2m dac2_m 0 0.3p
-vd3m sd3m 0 dc 0
-rd3m sd3m dac3_m 100
-cd3m dac3_m 0 0.3p
-vd4m sd4m 0 dc 0
-rd4m sd4m dac4_m 100
-cd4m dac4_m 0 0.3p
-vd5m sd5m 0 dc 0
-rd5m sd5m dac5_m 100
-cd5m dac5_m 0 0.3p
-vd6m sd6m 0 dc {vdd}
-rd6m sd6m dac6_m 100
-cd6m dac6_m 0 0.3p
-vim vdd vdd_m 0
-xm i_p_m q_p_m i_n_m q_n_m dac6_m dac5_m dac4_m dac3_m dac2_m dac1_m dac0_m chop en clk cmp_m vdd_m 0 qmon
-Cwcmpm cmp_m 0 5f
-
+* The I phases and the Q phases, with the skew on Q
+vip sip 0 pulse({vdd} 0 {100p+0} {tedge} {tedge} {t6/2-tedge} {t6})
+rip sip gip 100
+xip0 i_pd gip vdd 0 sg13g2_inv_16
+xip1 i_pd gip vdd 0 sg13g2_inv_16
+cip i_pd 0 150f
+vqp sqp 0 pulse({vdd} 0 {100p+t6/4+skew*deg} {tedge} {tedge} {t6/2-tedge} {t6})
+rqp sqp gqp 100
+xqp0 q_pd gqp vdd 0 sg13g2_inv_16
+xqp1 q_pd gqp vdd 0 sg13g2_inv_16
+cqp q_pd 0 150f
+vin sin 0 pulse({vdd} 0 {100p+t6/2} {tedge} {tedge} {t6/2-tedge} {t6})
+rin sin gin 100
+xin0 i_nd gin vdd 0 sg13g2_inv_16
+xin1 i_nd gin vdd 0 sg13g2_inv_16
+cin i_nd 0 150f
+vqn sqn 0 pulse({vdd} 0 {100p+3*t6/4+skew*deg} {tedge} {tedge} {t6/2-tedge} {t6})
+rqn sqn gqn 100
+xqn0 q_nd gqn vdd 0 sg13g2_inv_16
+xqn1 q_nd gqn vdd 0 sg13g2_inv_16
+cqn q_nd 0 150f
+* the I-plus input passes through a 0 V source for the input load
+vload i_pd i_pq 0
+vd0 sd0 0 dc {0*vdd}
+rd0 sd0 dac0 100
+cd0 dac0 0 0.3p
+vd1 sd1 0 dc {0*vdd}
+rd1 sd1 dac1 100
+cd1 dac1 0 0.3p
+vd2 sd2 0 dc {0*vdd}
+rd2 sd2 dac2 100
+cd2 dac2 0 0.3p
+vd3 sd3 0 dc {0*vdd}
+rd3 sd3 dac3 100
+cd3 dac3 0 0.3p
+vd4 sd4 0 dc {0*vdd}
+rd4 sd4 dac4 100
+cd4 dac4 0 0.3p
+vd5 sd5 0 dc {0*vdd}
+rd5 sd5 dac5 100
+cd5 dac5 0 0.3p
+vd6 sd6 0 dc {1*vdd}
+rd6 sd6 dac6 100
+cd6 dac6 0 0.3p
+vimon vdd vddq 0
+xq i_pq q_pd i_nd q_nd dac6 dac5 dac4 dac3 dac2 dac1 dac0 chop cal en clk ib_mon cmp_out vddq 0 qmon
+cwcmp cmp_out 0 5f
 .option method=trap
 
 .control
 set num_threads=1
-save cmp_p cmp_z cmp_m i(vip) i(viz) i(vim)
+save v(xq.pox) v(xq.poy) v(cmp_out) i(vimon) i(vload)
+let skews = vector(5)
+let skews[0] = -6
+let skews[1] = -2
+let skews[2] = 0
+let skews[3] = 2
+let skews[4] = 6
+let trip = vector(20)
+let dacset = 0
+let enset = 0
+let chopset = 0
+let calset = 0
+let ripple = 0
+let decerr = 0
+let farout = 0
+let ion = 0
+let slopes = vector(5)
 
-* DISABLED STATE
-* Static current at the operating point, then the mean supply current over one
-* reference period (21 ns to 25 ns) with the phases and clk running. The
-* window starts late because the filter and comparator nodes take about 15 ns
-* to settle from the operating point, and their charging current is not an
-* off current.
-op
-let ista = 0
-foreach s p z m
-  let ia = abs(i(vi{$s}))
-  if ia > ista
-    let ista = ia
-  end
-end
-let ista_na = ista*1e9
-echo "off_static_current_na = $&ista_na"
-stop when time = 21n
-tran 3.3p 138n 0 3.3p
-let q5 = vector(3)
-let i = 0
-foreach s p z m
-  let qs = integ(i(vi{$s}))
-  let q5[i] = qs[length(qs)-1]
-  let i = i + 1
-end
-stop when time = 25n
-resume
-let ioff = 0
-let cmpoff = 0
-let i = 0
-foreach s p z m
-  let qs = integ(i(vi{$s}))
-  let ia = abs(qs[length(qs)-1] - q5[i])/4n
-  if ia > ioff
-    let ioff = ia
-  end
-  let cv = v(cmp_{$s})
-  let cm = vecmax(cv)
-  if cm > cmpoff
-    let cmpoff = cm
-  end
-  let i = i + 1
-end
-let ioff_na = ioff*1e9
-echo "off_current_na = $&ioff_na"
-echo "off_cmp_out_v = $&cmpoff"
-let q9 = integ(i(viz))
-let q9z = q9[length(q9)-1]
+let n = 0
+while n < 5
+  let sk = skews[n]
+  alterparam skew = $&sk
+  reset
+  delete all
 
-* TRIP CODE SEARCH
-* The comparator decides on the falling edge of clk, and cmp_out is read just
-* before the next rising edge, as the logic samples it. Each trial code is then
-* held for two reference periods, so it settles for 6 ns before its decision.
-* Seven steps cover every code in each chop state.
-let trip = vector(6)
-let tpause = 25n
-foreach c 0 1
-  let vchop = $c*vddc
-  alter vchop dc = $&vchop
-  let code = vector(3)*0
-  let step = 64
-  while step > 0.5
-    let trial = code + step
-    let i = 0
-    foreach s p z m
-      let tr = trial[i]
-      foreach k 0 1 2 3 4 5 6
-        let kk = $k
-        let bit = vddc*(floor(tr/(2^kk)) - 2*floor(tr/(2^(kk+1))))
-        alter vd{$k}{$s} dc = $&bit
-      end
-      let i = i + 1
-    end
-    let tpause = tpause + 8n
-    stop when time = $&tpause
-    resume
-    let i = 0
-    foreach s p z m
-      let cv = v(cmp_{$s})
-      if cv[length(cv)-1] < vddc/2
-        let code[i] = trial[i]
-      end
-      let i = i + 1
-    end
-    let step = step/2
+  * DISABLED STATE
+  * Static current at the operating point, then the mean supply current with
+  * the phases and clk running from 5 to 9 ns, while en is still low.
+  op
+  if n = 0
+    let ista_na = abs(i(vimon))*1e9
+    echo "off_static_current_na = $&ista_na"
   end
-  let trip[3*$c] = code[0] + 0.5
-  let trip[3*$c+1] = code[1] + 0.5
-  let trip[3*$c+2] = code[2] + 0.5
+  stop when time = 5n
+  tran 3.3p 120n 0 3.3p
+  let qs = integ(i(vimon))
+  let qa = qs[length(qs)-1]
+  stop when time = 8.99n
+  resume
+  if n = 0
+    let qs = integ(i(vimon))
+    let ioff_na = abs(qs[length(qs)-1] - qa)/3.99n*1e9
+    echo "off_current_na = $&ioff_na"
+    let cmpoff = vecmax(v(cmp_out))
+    echo "off_cmp_out_v = $&cmpoff"
+  end
+
+  * EN RISES AT 9 NS
+  * vo, the preamplifier's differential output, is the comparator's input. It
+  * rises with the code, and a trip level is where it crosses zero between two
+  * adjacent codes. Codes and states change on the rising clk edges (9, 13,
+  * 17 ns and so on), and the comparator decides on the falling edge 2 ns later.
+  stop when time = 13n
+  resume
+  let qs = integ(i(vimon))
+  let qb = qs[length(qs)-1]
+  stop when time = 17n
+  resume
+  let w = v(xq.pox) - v(xq.poy)
+  let ven = w[length(w)-1]
+  stop when time = 20.99n
+  resume
+  let w = v(xq.pox) - v(xq.poy)
+  let v64 = w[length(w)-1]
+  let qs = integ(i(vimon))
+  let ia = abs(qs[length(qs)-1] - qb)/7.99n
+  if ia > ion
+    let ion = ia
+  end
+  if n = 0
+    let qin = integ(abs(i(vload)))
+    let tin = time
+    let k1 = 0
+    while tin[k1] < 13n
+      let k1 = k1 + 1
+    end
+    let k2 = k1
+    while tin[k2] < 13n + 12*166.667p
+      let k2 = k2 + 1
+    end
+    let cin_ff = (qin[k2] - qin[k1])/(2*vddc*12)*1e15
+    echo "input_load_ff = $&cin_ff"
+  end
+
+  * slope from a 16-code step at chop and cal low, and its settling
+  alter vd4 dc = $&vddc
+  stop when time = 23.05n
+  resume
+  let w = v(xq.pox) - v(xq.poy)
+  let v2ns = w[length(w)-1]
+  stop when time = 28.99n
+  resume
+  let w = v(xq.pox) - v(xq.poy)
+  let slope = (w[length(w)-1] - v64)/16
+  let slopes[n] = slope
+  let ds = abs(v2ns - w[length(w)-1])/slope
+  if ds > dacset
+    let dacset = ds
+  end
+  let ds = abs(ven - v64)/slope
+  if ds > enset
+    let enset = ds
+  end
+  let vo = v64
+
+  * four states: chop low, chop high, chop high with cal, chop low with cal
+  let tnow = 29n
+  let st = 0
+  while st < 4
+    if st > 0
+      if st = 1
+        alter vchop dc = $&vddc
+        let thold = 8n
+      end
+      if st = 2
+        alter vcal dc = $&vddc
+        let thold = 12n
+      end
+      if st = 3
+        alter vchop dc = 0
+        let thold = 8n
+      end
+      foreach k 0 1 2 3 4 5
+        alter vd{$k} dc = 0
+      end
+      alter vd6 dc = $&vddc
+      let tstop = tnow + 2.05n
+      stop when time = $&tstop
+      resume
+      let w = v(xq.pox) - v(xq.poy)
+      let v2ns = w[length(w)-1]
+      let tstop = tnow + 8n
+      stop when time = $&tstop
+      resume
+      let w = v(xq.pox) - v(xq.poy)
+      let v8ns = w[length(w)-1]
+      if st = 2
+        let tstop = tnow + thold - 10p
+        stop when time = $&tstop
+        resume
+        let w = v(xq.pox) - v(xq.poy)
+        let ds = abs(v8ns - w[length(w)-1])/slope
+        if ds > calset
+          let calset = ds
+        end
+      else
+        let ds = abs(v2ns - v8ns)/slope
+        if ds > chopset
+          let chopset = ds
+        end
+      end
+      let w = v(xq.pox) - v(xq.poy)
+      let vo = w[length(w)-1]
+      let tnow = tnow + thold
+    end
+    * two adjacent codes around the estimate from code 64, and again around
+    * the first interpolation while that lands more than a code away
+    let c1 = floor(64 - vo/slope)
+    let tries = 0
+    let again = 1
+    while again > 0
+      if c1 < 0
+        let c1 = 0
+      end
+      if c1 > 126
+        let c1 = 126
+      end
+      let pass = 0
+      while pass < 2
+        let tr = c1 + pass
+        foreach k 0 1 2 3 4 5 6
+          let kk = $k
+          let bit = vddc*(floor(tr/(2^kk)) - 2*floor(tr/(2^(kk+1))))
+          alter vd{$k} dc = $&bit
+        end
+        let tstop = tnow + 4n - 10p
+        stop when time = $&tstop
+        resume
+        let w = v(xq.pox) - v(xq.poy)
+        let cv = v(cmp_out)
+        if pass = 0
+          let vc1 = w[length(w)-1]
+          let dec1 = cv[length(cv)-1]
+        else
+          let vc2 = w[length(w)-1]
+          let dec2 = cv[length(cv)-1]
+          if st = 0
+            let tw1 = tnow + 1.95n
+            let tw2 = tnow + 2.15n
+            meas tran rpp pp w from=$&tw1 to=$&tw2
+            let rl = rpp/slope
+            if rl > ripple
+              let ripple = rl
+            end
+          end
+        end
+        let tnow = tnow + 4n
+        let pass = pass + 1
+      end
+      * a step far from the 16-code slope is not trusted for the interpolation
+      let sl = vc2 - vc1
+      if sl < 0.5*slope
+        let sl = slope
+      end
+      if sl > 2*slope
+        let sl = slope
+      end
+      let t = c1 - vc1/sl
+      let tries = tries + 1
+      let again = 0
+      if abs(t - c1 - 0.5) > 1
+        if tries < 3
+          let c1 = floor(t)
+          let again = 1
+        end
+      end
+    end
+    let trip[st*5 + n] = t
+    if abs(t - c1 - 0.5) > 1
+      let farout = farout + 1
+    end
+    * the comparator must read low below the trip and high above it
+    if c1 < t - 0.25
+      if dec1 > vddc/2
+        let decerr = decerr + 1
+      end
+    end
+    if c1 > t + 0.25
+      if dec1 < vddc/2
+        let decerr = decerr + 1
+      end
+    end
+    if c1 + 1 < t - 0.25
+      if dec2 > vddc/2
+        let decerr = decerr + 1
+      end
+    end
+    if c1 + 1 > t + 0.25
+      if dec2 < vddc/2
+        let decerr = decerr + 1
+      end
+    end
+    let st = st + 1
+  end
+  alter vchop dc = 0
+  alter vcal dc = 0
+  foreach k 0 1 2 3 4 5
+    alter vd{$k} dc = 0
+  end
+  alter vd6 dc = $&vddc
+  let n = n + 1
 end
-resume
 
 * FIGURES
-let t0p = trip[0]
-let t0z = trip[1]
-let t0m = trip[2]
-let t1p = trip[3]
-let t1z = trip[4]
-let t1m = trip[5]
-echo "trip_chop0_skew_p2 = $&t0p"
-echo "trip_chop0_skew_0 = $&t0z"
-echo "trip_chop0_skew_m2 = $&t0m"
-echo "trip_chop1_skew_p2 = $&t1p"
-echo "trip_chop1_skew_0 = $&t1z"
-echo "trip_chop1_skew_m2 = $&t1m"
-let rp = (t0p - t1p)/2
-let rz = (t0z - t1z)/2
-let rm = (t0m - t1m)/2
-echo "reading_skew_p2_lsb = $&rp"
-echo "reading_skew_0_lsb = $&rz"
-echo "reading_skew_m2_lsb = $&rm"
-let slope0 = (t0p - t0m)/4
-let slope1 = (t1p - t1m)/4
-echo "chop0_lsb_per_deg = $&slope0"
-echo "chop1_lsb_per_deg = $&slope1"
-let errors = 0
-if rp <= rz
-  let errors = errors + 1
-end
-if rm >= rz
-  let errors = errors + 1
-end
-if slope0 <= 0
-  let errors = errors + 1
-end
-if slope1 >= 0
-  let errors = errors + 1
-end
-echo "sign_errors = $&errors"
-let edges = 0
-let k = 0
-while k < 6
-  if trip[k] < 1
-    let edges = edges + 1
-  end
-  if trip[k] > 126
-    let edges = edges + 1
-  end
-  let k = k + 1
-end
-echo "window_edges = $&edges"
-let qe = integ(i(viz))
-let t = time
-let ion = abs(qe[length(qe)-1] - q9z)/(t[length(t)-1] - 25n)
 let ion_ua = ion*1e6
 echo "on_current_ua = $&ion_ua"
+let slope_mv = mean(slopes)*1e3
+echo "slope_mv_per_lsb = $&slope_mv"
+echo "settle_dac_2ns_lsb = $&dacset"
+echo "settle_en_8ns_lsb = $&enset"
+echo "settle_chop_2ns_lsb = $&chopset"
+echo "settle_cal_8ns_lsb = $&calset"
+echo "ripple_lsb = $&ripple"
+echo "decision_errors = $&decerr"
+echo "trips_not_bracketed = $&farout"
+let errmax = 0
+let cmax = 0
+let n = 0
+foreach s m6 m2 z p2 p6
+  let t0 = trip[n]
+  let t1 = trip[5 + n]
+  let t1c = trip[10 + n]
+  let t0c = trip[15 + n]
+  let r = (t0 - t1)/2
+  let rc = (t0c - t1c)/2
+  let deg = cal_deg*r/(rc - r)
+  let err = deg - skews[n]
+  let cen = (t0 + t1)/2
+  let kdeg = (rc - r)/cal_deg
+  let cdeg = (cen - 64)/kdeg
+  echo "trip_chop0_$s = $&t0"
+  echo "trip_chop1_$s = $&t1"
+  echo "trip_chop0_cal_$s = $&t0c"
+  echo "trip_chop1_cal_$s = $&t1c"
+  echo "reading_lsb_$s = $&r"
+  echo "reading_cal_lsb_$s = $&rc"
+  echo "reading_deg_$s = $&deg"
+  echo "error_deg_$s = $&err"
+  echo "centre_lsb_$s = $&cen"
+  echo "centre_deg_$s = $&cdeg"
+  echo "lsb_per_deg_$s = $&kdeg"
+  if abs(err) > errmax
+    let errmax = abs(err)
+  end
+  if abs(cdeg) > cmax
+    let cmax = abs(cdeg)
+  end
+  let n = n + 1
+end
+echo "error_deg_max = $&errmax"
+echo "centre_deg_max = $&cmax"
+rusage totcputime
 .endc
 
 .end

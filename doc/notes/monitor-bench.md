@@ -1,6 +1,6 @@
 # Monitor gain and the monitor bench
 
-The monitor reads in half codes, and the monitor rows compare its reading with the bench's measurement in degrees. The reading must therefore be turned into degrees with a gain that the product itself knows. We compared the two sources of gain that the macro has. Neither was fitted to a bench's own crossings.
+The monitor rows compare qmon's reading in degrees with the bench's measurement of the quadrature error, so the reading needs a gain that the product itself knows. The trim bank cannot supply it, and the third cut of qmon carries a calibration current for it.
 
 ## Trim bank as the degree reference
 
@@ -12,14 +12,28 @@ A calibration could read the monitor at two trim codes and divide the difference
 | slow_1p14V_125C | 83.33 | 96.70 | 13.37 deg | 0.212 deg | build/signoff/qvco_trim_slow, 4.8 min CPU |
 | fast_1p26V_m40C | 75.16 | 104.84 | 29.68 deg | 0.471 deg | build/signoff/qvco_trim_fast, 5.6 min CPU |
 
-A gain taken from the typical step would be 38 % off at slow and fast, which alone puts a 3-degree reading more than 1 degree out. The slow corner also reaches only +-6.7 degrees of trim, short of the +-8 degrees that the architecture asks for.
+A gain taken from the typical step would be 38 % off at slow and fast. The slow corner also reaches only +-6.7 degrees of trim, short of the +-8 degrees that the architecture asks for.
 
-## qmon's design gain
+## Calibration current
 
-qmon_char (schematic, ideal inverter drive) gives 10, 10.5 and 8.75 half codes per degree at typical, slow and fast, so its spread over the corners is -13 % to +5 %, about a third of the trim bank's. On the buffered phases the gain is different. The tankcore run at typical (+1 % coil mismatch, build/signoff/tankcore_typ_p) read +40 half codes at a measured +3.09 degrees, or 12.9 half codes per degree, and put the trip codes of that reading at 50 and 10 where qmon_char finds 44.5 for both at zero skew. A design gain taken from qmon_char would therefore read 29 % high in the macro, which alone exceeds 1 degree above 3.5 degrees of error.
+qmon's second cut had no gain that the product knew: 10 half codes a degree in qmon_char and 12.9 on the buffered phases in the tankcore run at typical (note: qmon passive mixer gain). The third cut reads R with cal low and Rcal with cal high, where cal adds a tail unit that stands for CAL = 5.625 degrees, and the logic computes e = CAL x R / (Rcal - R). This holds only if the detector's slope is exactly the tail current over 90 degrees, and on the buffered phases it is G times that, with G from 0.70 to 1.13 (note: qmon commutator gain).
 
-We therefore propose that the product use a design gain measured on the buffered phases at each corner, and hold the 1-degree row only over the errors that the spread of that gain allows. The gain must come from a characterisation bench with clkbuf drive, never from the monitor bench's own crossings. If the spread over the corners stays near qmon_char's (-13 % to +5 % about typical), the row holds up to about 8 degrees of error and fails beyond. A gain that is exact by design would need qmon to scale its ladder with the mixer's own swing, for example from replica mixers at known phase (I against I and against I-bar), and the chop-low and chop-high gains to be equal. That is a redesign of qmon and is not done.
+qmon_char (schematic, one run a corner, commit of this note) reads:
+
+| applied skew (deg) | typical | slow | fast |
+|---|---|---|---|
+| -6 | -4.94 | -3.87 | -4.99 |
+| -2 | -1.75 | -1.40 | -1.80 |
+| 0 | 0.02 | 0.00 | 0.09 |
+| +2 | 1.96 | 1.49 | 2.26 |
+| +6 | 5.35 | 4.17 | 5.91 |
+
+The reading at +-6 degrees is 0.70 (slow) to 0.99 (fast) of the applied skew, so the 1-degree rows would hold only up to about 3 degrees of error at the slow corner and about 5 degrees at typical. The sign is right at every skew and corner, and the zero-skew reading is within 0.1 degree.
+
+## Mismatch and the slow_cold crossing
+
+Pending: the mismatch run at typical (`--samples 6`, build/qm/sig_mm) and the slow_cold crossing (build/qm/sig_sc) were started on this commit.
 
 ## Bench
 
-The monitor bench is not built. With the readings of the logic, each trim code costs one full reading (136 ns) on the transistors, and a bench with three codes would run about 450 ns, or 50 minutes at the 7 s/ns that the tankcore bench costs.
+The monitor bench is not part of this work. qmon_char reads the trip levels from the comparator's input at two adjacent codes, so it needs about 100 ns of simulation for the four readings of one skew and about 11 minutes of CPU for five skews at one corner. A bench that runs the logic's own search costs one decision a reference cycle and seven decisions a trip code.

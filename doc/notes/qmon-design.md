@@ -1,66 +1,42 @@
 # Quadrature monitor (qmon)
 
-qmon turns the quadrature error of the four buffered phases into a trip code of a 7-bit resistor ladder, which the logic finds by searching on cmp_out. It is placed in the macro with en low during the lock run, so we keep it small. This second cut has 36 transistors, 8 rppd and 2 cap_cmim, against 60, 20 and 2 in the first cut.
+qmon turns the quadrature error of the four buffered phases into trip codes of a 7-bit current DAC, which the logic finds by successive approximation on cmp_out. This third cut steers currents: a tail current commutated by I and Q sets the detector's output, unit currents from the same mirror set the DAC, and a calibration current of one tail unit adds a known angle. It replaces the passive mixers and the resistor ladder of the second cut (note: qmon passive mixer gain). It has 99 transistors, 19 rppd and 17 cap_cmim.
 
 ## Detector
 
-The phases drive two passive mixers directly. Each switch is an NMOS and a PMOS in parallel, with the true phase on the NMOS gate and the complementary phase on the PMOS gate, so it conducts for the half period in which that phase is high.
+Two commutators share the outputs dp and dn. In the first, a pair driven by I splits an 80 uA tail between two branches, and in each branch a pair driven by Q sends the current to dp or dn. The second has Q on the lower pair and I on the upper pairs. The current reaches dp while I and Q differ, so with hard-switched phases the mean of dp - dn is I_det (theta/90 - 1) for theta from 0 to 180 degrees, and e/90 of I_det at 90 + e. A single commutator reads 55 to 80 degrees of offset, because its two levels switch at different instants. The two commutators have the levels in opposite roles, so these offsets cancel to under 0.1 degree.
 
-- Mixer X passes q_p while i_p is high and q_n while i_n is high. Its mean level follows the time from the rising edge of Q to the rising edge of I-bar, and from Q-bar to I.
-- Mixer Y passes i_n while q_p is high and i_p while q_n is high. Its mean level follows I-bar to Q-bar and I to Q.
+Every pair takes its gates through a coupling capacitor, 3 fF from the phase into a lower gate and 5 fF into the two upper gates that it drives, with 50 kohm of rppd to a bias. The lower gates sit on vb and the upper on vh, two taps of an rppd string (0.67 and 0.92 of vdd, 10 uA). The level shift lets the lower pair's common node stay above the tail's saturation voltage while the phases cross, which a stack of switches driven straight from the phases could not do. Each phase drives one lower and one upper coupling capacitor, so the four inputs carry equal loads.
 
-The switches are long and narrow (NMOS 0.15/0.4 um, PMOS 0.5/0.3 um). Their on-resistance (some 20 kohm, judged from the ripple) works against 150 fF of cap_cmim on each mixer output (mx, my), so the mixer is its own filter and needs no resistor. The ripple on mx is 7 mV peak to peak at typical. Every phase drives one NMOS gate, one PMOS gate and one switch channel, so the four inputs carry the same load.
+The buffered phases are not hard-switched, so the detector's slope is G times I_det/90 with G between 0.70 and 1.13 over the corners, and the calibration does not give the gain exactly (note: qmon commutator gain).
 
-When Q lags, Y rises and X falls by the same amount. The switch conductance is not the same for the high and the low level, so the zero-skew level is 0.546 V at typical rather than vdd/2, and each output moves by about 17 mV per degree. Both mixers see the same distortion, so the two levels are equal at zero skew.
+## Calibration, chop and DAC
 
-## Chop select and reading
+- Calibration: one tail unit (10 uA, I_det/16) is steered into dp while cal is high and into vdd while it is low. dp is the output that rises with positive e, so the unit reads as CAL = 90/16 = 5.625 degrees added to e, ahead of the chop.
+- Chop: four NMOS switches between dp, dn and the loads lx, ly swap the detector's sign against the DAC, the loads and the comparator.
+- DAC: bit k steers 2^k units of 0.27 uA into ly while it is high and into lx while it is low, and one more unit flows into lx, so code 64 is zero offset. A code is about 0.4 degree at typical (2.5 codes a degree).
 
-One PMOS (MSX) passes mx to the comparator input vdet while chop is low, and one NMOS (MSY) passes my while chop is high. MSX sits in its own n-well tied to mx, because with its body on vdd it does not conduct at mid-rail. The other comparator input is the ladder output vlad.
+With R = (T0 - T1)/2 at cal low and Rcal at cal high, the logic reads e = CAL x R / (Rcal - R).
 
-The logic finds the trip code T0 with chop low and T1 with chop high. The reading is (T0 - T1)/2 codes and is positive when Q lags, that is when I to Q is longer than 90 degrees. Both chop states use the same comparator input, the same ladder and the same comparator, so their offsets cancel in the reading. The select switches carry no DC current, so they add no offset once vdet has settled. The mixers sit ahead of the select, so their own mismatch is not removed.
+## Loads, filter and comparator
 
-## Ladder
-
-vlad comes from a series string between vdd and the footer node kfoot. A 72 kohm rppd (96 units of 750 ohm) is placed on top, and below it seven segments of 64, 32, 16, 8, 4, 2 and 1 units, each shorted by an NMOS switch while its dac bit is high. With Rs = (127 - code) units,
-
-vlad = vdd * Rs / (RT + Rs)
-
-so vlad falls as the code rises and scales with vdd. Every switch has an on-resistance of a twentieth or less of its own segment, so it mostly adds an offset, which the chop removes. The two top switches are wider than that rule because they see the weakest gate drive.
-
-Because the string changes the total resistance, the steps are not equal. They grow from about 2.2 mV at code 0 to about 12 mV near code 127, and are 3.4 mV near the zero-skew trip at typical. This is what we gave up to fit the ladder in 7 segments and one fixed resistor (a linear 7-bit ladder needs at least two fixed resistors or two resistors a bit). The law is monotonic at every corner, so the null that the trim search looks for is not affected, but a reading in degrees must use the law above or a calibration.
-
-DC sweep of all 128 codes on the schematic (scratch deck, clk high, phases static):
-
-| corner | vlad at code 0 | vlad at code 47 | vlad at code 127 | smallest step |
-|---|---|---|---|---|
-| typical | 0.684 V | 0.552 V | 0.035 V | 2.2 mV |
-| slow | 0.649 V | 0.526 V | 0.041 V | 2.0 mV |
-| fast | 0.718 V | 0.579 V | 0.035 V | 2.2 mV |
-
-The largest excess step is at code 31 to 32, about 2 mV above its neighbours.
-
-## Comparator
-
-A StrongARM latch with PMOS inputs (vlad on side a, vdet on side b) decides on the falling edge of clk. Its NMOS devices and reset devices return to kfoot, which one NMOS footer (MKF, gate on en) connects to vss. A NOR latch holds the result on cmp_out until the next decision. cmp_out is high when vlad is below vdet, which means the code is above the trip point.
-
-Timing for the logic:
-
-- The bench reads cmp_out just before the rising edge of clk, 2 ns after the decision, as the logic samples it.
-- A new code, a chop change or the rise of en needs 6 ns before the decision that uses it, so the bench holds each code for two reference periods.
+Each load is 6.3 kohm of rppd from vdd with 10 fF, followed by 10 kohm and 15 fF. A preamplifier (NMOS pair, 40 uA, 10 kohm loads with 10 fF) isolates the filter from the comparator's kick and is the third pole. The comparator is a StrongARM with NMOS inputs for the preamplifier's 1 V common mode, clocked by the NOR of clk and en_b, so it evaluates while clk is low and decides on the falling edge. oa and ob each drive one inverter, and a NOR latch holds the result on cmp_out (note: qmon comparator offset). cmp_out is high when the code is above the trip point.
 
 ## Disabled state
 
-With en low, MKF opens the only path from the ladder and the comparator to vss, and a small PMOS (MKU) holds kfoot at vdd. The ladder, oa and ob then sit at vdd, the comparator tail has nowhere to send current, and the NOR latch drives cmp_out low. The mixers keep running from the phases, so mx and my stay charged and the detector needs no settling when en rises.
+With en low, an NMOS switch opens the ibias path and another holds the mirror gate tg at vss, so every tail, DAC unit and the preamplifier are off. A switch at the foot of the bias string opens, the comparator's clock is held low, and the latch clears cmp_out. The coupling capacitors still follow the phases, and the bias string then carries their AC current to vdd.
 
 ## Ports
 
 | port | direction | level |
 |---|---|---|
 | i_p, q_p, i_n, q_n | in | buffered phases, CMOS on vdd, 6 GHz |
-| dac6 to dac0 | in | ladder code, static CMOS on vdd |
-| chop | in | static CMOS on vdd, low selects X, high selects Y |
+| dac6 to dac0 | in | DAC code, static CMOS on vdd, 64 is zero offset |
+| chop | in | static CMOS on vdd, high swaps the detector's sign |
+| cal | in | static CMOS on vdd, high adds CAL = 5.625 degrees to e |
 | en | in | static CMOS on vdd, high enables |
-| clk | in | ref, 250 MHz CMOS on vdd |
+| clk | in | ref, 250 MHz CMOS on vdd, decision on the falling edge |
+| ibias | in | 50 uA sourced from vdd into the cell (bias cell's ib_mon) |
 | cmp_out | out | CMOS on vdd, high when the code is above the trip point, low while en is low |
 | vdd, vss | supply | 1.2 V +-5 %, ground |
 
@@ -68,52 +44,60 @@ With en low, MKF opens the only path from the ladder and the comparator to vss, 
 
 | devices | size | reason |
 |---|---|---|
-| mixer switches | NMOS 0.15/0.4 um, PMOS 0.5/0.3 um | some 20 kohm against the filter cap, input load below the first cut |
-| filter | cap_cmim 150 fF on mx and on my | 7 mV ripple at 12 GHz |
-| select | PMOS 1 um (n-well on mx), NMOS 1 um | only the comparator gate to charge |
-| ladder | rppd 72 kohm and 1 to 64 units of 750 ohm | vlad settles with about 1 ns |
-| ladder switches | 16, 8, 4, 2, 1.2 um for 1 to 16 units, 1.2 and 2 um for 32 and 64 | on-resistance near a twentieth of the segment |
-| footer and pull-up | NMOS 8 um, PMOS 0.5 um | decision current moves kfoot by about 10 mV |
-| StrongARM | inputs 1.5/0.2 um, tail 2 um, cross 1 um, resets 0.5 um | low kickback |
-| NOR latch | PMOS 1 um, NMOS 0.5 um | holds the decision for a clk cycle |
+| mirror diode, tail and calibration units | NMOS 4/1 um, 5, 8 a commutator and 1 | 10 uA a unit, so CAL = 90/16 degree |
+| lower pairs | NMOS 4/0.13 um | 80 uA with the tail in saturation |
+| upper pairs | NMOS 2/0.13 um | triode at the load level |
+| coupling | cap_cmim 3 fF (lower) and 5 fF (upper), rppd 50 kohm | gate swing and bias |
+| bias string | rppd 10, 30 and 80 kohm | vh = 0.92 vdd, vb = 0.67 vdd |
+| chop switches | NMOS 4/0.13 um | 20 mV at 80 uA |
+| DAC units | NMOS 0.15/2.3 um | 0.27 uA, and little gate on the mirror (note: qmon DAC mirror load) |
+| loads and filter | rppd 6.3 and 10 kohm, cap_cmim 10 and 15 fF | common mode near 0.6 V, ripple under a third of a code |
+| preamplifier | NMOS 2/0.26 um, 40 uA, rppd 10 kohm, 10 fF | gain of two, takes the comparator's kick |
+| StrongARM | inputs 1/0.13 um, tail 1 um, cross 1 um, resets 0.5 um | decision within the low half of clk |
+| latch | inverters 0.5/1 um, NOR gates 0.5/1 um and 0.5/2 um | equal loads on oa and ob |
 
-Wire loads assume 20 um on each phase input and on cmp_out, 25 um on clk and 7 to 10 um on the internal fast nodes, at 0.15 fF/um.
+Wire loads assume 20 um on each phase input and on cmp_out, 25 um on clk and 7 um on oa and ob, at 0.15 fF/um.
 
 ## Results
 
-Schematic, bench qmon_char. Three copies of the cell see skews of +2, 0 and -2 degrees on Q (1 degree is 0.463 ps). Each phase comes from two sg13g2_inv_16 on vdd, driven by 30 ps edges through 100 ohm, into 150 fF. clk comes from sg13g2_buf_4 and the control pins through 100 ohm. en rises at 25 ns, and a seven-step search over all 128 codes finds each trip code.
+Schematic, bench qmon_char. The cell is run once for each skew on Q (-6, -2, 0, +2 and +6 degrees, 1 degree being 0.463 ps), with its 50 uA from the bias cell's ib_mon. Each phase comes from two sg13g2_inv_16 on vdd, driven by 30 ps edges through 100 ohm, into 150 fF, and clk comes from sg13g2_buf_4. en rises at 9 ns. For each state of chop and cal, the bench reads the comparator's input (the preamplifier's differential output) at two adjacent codes around the trip and interpolates the trip level, and it checks the comparator's decision at both codes. The readings below use these trip levels, not codes found by the comparator.
+
+Runs: `signoff sim signoff/kisqua.toml qmon_char --corner CORNER --samples 0 --out build/qm/sig2_CORNER` on this commit.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| trip code, chop low, +2 / 0 / -2 degrees | 52.5 / 44.5 / 35.5 | 56.5 / 48.5 / 40.5 | 45.5 / 37.5 / 30.5 |
-| trip code, chop high, +2 / 0 / -2 degrees | 32.5 / 44.5 / 55.5 | 36.5 / 50.5 / 62.5 | 26.5 / 36.5 / 46.5 |
-| reading, +2 / 0 / -2 degrees (codes) | 10 / 0 / -10 | 10 / -1 / -11 | 9.5 / 0.5 / -8 |
-| codes per degree, chop low / chop high | 4.25 / 5.75 | 4 / 6.5 | 3.75 / 5 |
-| sign errors | 0 | 0 | 0 |
-| supply current with en high (uA) | 15.6 | 13.7 | 17.6 |
-| static current with en low (nA) | 0.76 | 3.46 | 4.07 |
-| mean current with en low, one ref period (nA) | 8.2 | 23.0 | 0.7 |
-| cmp_out with en low (mV, highest) | 0.8 | 0.7 | 1.1 |
+| reading at -6 / -2 / 0 / +2 / +6 degrees (degrees) | -4.94 / -1.75 / 0.02 / 1.96 / 5.35 | -3.87 / -1.40 / 0.00 / 1.49 / 4.17 | -4.99 / -1.80 / 0.09 / 2.26 / 5.91 |
+| largest error of the reading (degrees) | 1.06 | 2.13 | 1.01 |
+| Rcal - R, the calibration in codes (zero skew) | 14.1 | 16.6 | 10.1 |
+| codes a degree from the calibration (zero skew) | 2.50 | 2.94 | 1.79 |
+| largest centre (C - 64)/k (degrees) | 0.22 | 0.17 | 0.32 |
+| settling 2 ns after a 16-code DAC step (codes) | 0.04 | 1.13 | 0.14 |
+| settling 2 ns after a chop change (codes) | 1.27 | 1.60 | 0.83 |
+| settling 8 ns after a cal change (codes) | 0.04 | 0.10 | 0.05 |
+| settling 8 ns after en rises (codes) | 1.75 | 4.30 | 1.23 |
+| ripple at the decision, peak to peak (codes) | 0.29 | 0.22 | 0.58 |
+| comparator decisions against the interpolated trip, more than a quarter code away | 0 wrong | 4 wrong | 2 wrong |
+| supply current with en high (uA) | 249 | 219 | 295 |
+| static current with en low (nA) | 38 | 439 | 7 |
+| mean current with en low, phases running (nA) | 563 | 8 | 568 |
+| cmp_out with en low (mV, highest) | 0.4 | 0.3 | 0.5 |
+| input load on i_p (fF) | 9.9 | 9.6 | 9.4 |
+| CPU (s) | 705 | 685 | 671 |
 
-The trip codes move by similar amounts in opposite directions with chop, and the zero-skew reading is within one code of zero at every corner.
+The supply current does not include the 50 uA of ibias, which the bias cell draws from vdd.
 
-The off currents are taken from 21 ns to 25 ns. Before that, the filter and comparator nodes are still settling from the operating point, and their charging current is about 350 nA at 5 ns (typical).
+Against the targets:
 
-Scratch runs on the same netlist at typical, with the same drivers and one copy of the cell, give:
+- The reading misses 0.3 degree at every corner, by up to 2.1 degrees at slow, because G is not 1. The zero-skew reading and the centre are within 0.32 degree.
+- The -6 degree readings with cal high sit near code 64, where the DAC's top bit changes. The bench then falls back to the 16-code slope, which may add part of the -6 degree error.
+- The DAC step settles within a quarter code in 2 ns at typical and fast, but not at slow (1.13 codes). The chop does not settle within 2 ns at any corner (0.83 to 1.60 codes). A chop change is a step of 2k(e + cal x CAL) codes, about 25 codes at 6 degrees. The bench measures the error at 2 ns against the level at 8 ns and resolves nothing in between, so the logic should skip at least the first decision after a chop change, and the settling time to a quarter code is not known. en needs more than 8 ns at every corner. The phase step of a trim change was not run.
+- The input load is 9.4 to 9.9 fF, above the 5.7 fF of the second cut, because each phase drives two coupling capacitors.
+- The slow corner's static current with en low, 0.44 uA, is leakage of the tails and DAC units at 125 C.
 
-| check | result |
-|---|---|
-| input load, charge per cycle over twice the swing | 5.69 to 5.70 fF on each input (first cut 6.48 to 6.55 fF in the same deck) |
-| mx / my at +10.8 degrees | 0.390 / 0.716 V |
-| mx / my at -10.8 degrees | 0.714 / 0.393 V |
-
-The input load includes the 3 fF wire estimate. At the ends of the trim range one chop state runs past code 0 of the ladder (0.684 V at typical) while the other still finds a trip code, so the reading keeps its sign but loses its scale. The full search was not run at these skews.
+The mismatch run and the slow_cold crossing are in the monitor-bench note.
 
 ## Open points
 
-- The chop-low slope is lower than the chop-high slope at typical (4.25 against 5.75 codes per degree). Part of it is the ladder law, and part is that vdet sits 3.5 mV below mx through the PMOS select. The sign is not affected, but the monitor bench should check how much of it reaches the reading.
-- The codes per degree depend on the corner and on the swing and edges of the phases, so a reading in degrees needs a calibration. The null does not.
-- The reading is the mean of the p and n errors, and the monitor bench must compare against the same definition.
-- The mixer switches are outside the chop. The mismatch run must show how much of their mismatch remains.
-- The duty-cycle sensitivity of the first cut was not measured again on this cut.
-- qmon_char runs three copies of the cell for 138 ns and takes about 8 minutes a corner.
+- The gain: see the commutator note. The reading in degrees cannot meet the 1-degree row of the specification at the slow corner from this calibration alone.
+- The comparator disagrees with the interpolated trip by more than a quarter code in a few decisions at slow and fast, where the DAC and chop have not settled 2 ns after the change.
+- The macro and the tankcore bench still instantiate the second cut's ports.
