@@ -18,7 +18,7 @@ A gain taken from the typical step would be 38 % off at slow and fast. The slow 
 
 qmon's second cut had no gain that the product knew: 10 half codes a degree in qmon_char and 12.9 on the buffered phases in the tankcore run at typical (note: qmon passive mixer gain). The third cut reads R with cal low and Rcal with cal high, where cal adds a tail unit that stands for CAL = 5.625 degrees, and the logic computes e = CAL x R / (Rcal - R). This holds only if the detector's slope is exactly the tail current over 90 degrees, and on the buffered phases it is G times that, with G from 0.70 to 1.13 (note: qmon commutator gain).
 
-qmon_char (schematic, one run a corner, commit of this note) reads:
+qmon_char (schematic, one run a corner, build/qm/sig2_CORNER on commit 710ed11) reads:
 
 | applied skew (deg) | typical | slow | fast |
 |---|---|---|---|
@@ -32,7 +32,7 @@ The reading at +-6 degrees is 0.70 (slow) to 0.99 (fast) of the applied skew, so
 
 ## Mismatch and the slow_cold crossing
 
-Pending: the mismatch run at typical (`--samples 6`, build/qm/sig_mm) and the slow_cold crossing (build/qm/sig_sc) were started on this commit.
+At slow_cold_1p14V_m40C qmon_char reads 0.75 to 0.80 of the applied skew and -0.03 degree at zero skew (build/qm/sig_sc). Over the mismatch run at typical (six samples, build/qm/sig_mm) the zero-skew reading moves by -1.65 to +2.08 degrees and the largest error reaches 2.96 degrees, so an offset in the detector, which the chop does not remove, adds to the gain error (note: qmon mismatch offset). The monitor rows of the specification are therefore not met by qmon alone at slow and over mismatch.
 
 ## Bench
 
