@@ -12,7 +12,7 @@ LOOP_RUN := build/signoff/kisqua.sim.loop/spec/loop/$(CORNER)
 CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists models logic-bench lock test pytest signoff rtl-test crossings tankcore clean
+.PHONY: all setup netlists models logic-bench lock test pytest signoff rtl-test crossings clean
 
 all: netlists models logic-bench
 
@@ -99,19 +99,6 @@ build/crossings/%.log: $(NETLISTS)
 	@mkdir -p build/crossings
 	signoff sim $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
 	  --out build/crossings/$* > $@.tmp 2>&1; status=$$?; mv $@.tmp $@; exit $$status
-
-# TANKCORE
-# The quadrature rows' bench, one run at a time at each mismatch sign and corner, outside CI.
-SWEEP_CONFIG := signoff/sweeps/kisqua.toml
-
-tankcore: netlists logic-bench
-	@mkdir -p build/sweeps
-	for corner in typ_1p20V_27C slow_1p14V_125C fast_1p26V_m40C; do \
-	  signoff sim $(SWEEP_CONFIG) tankcore --corner $$corner --samples 0 -j 1 \
-	    --at coil_mismatch=-0.01,0.01 --out build/sweeps/tankcore.$$corner > build/sweeps/tankcore.$$corner.log 2>&1; \
-	done
-	signoff sim $(SWEEP_CONFIG) tankcore --corner typ_1p20V_27C --samples 6 -j 1 \
-	  --at coil_mismatch=-0.01,0.01 --out build/sweeps/tankcore.mismatch > build/sweeps/tankcore.mismatch.log 2>&1
 
 clean:
 	rm -rf build

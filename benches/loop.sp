@@ -73,6 +73,7 @@ vlow lows 0 0
 rhold lows cal_hold 1k
 rmon lows mon_en 1k
 rchop lows chop 1k
+rcal lows cal 1k
 rd6 lows dac6 1k
 rd5 lows dac5 1k
 rd4 lows dac4 1k
@@ -92,7 +93,7 @@ rkeep keeps xdut.vtune {r_keep}
 
 * MACRO AND LOADS
 xdut ref i_p i_n q_p q_n fb band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+ cal_hold div_rst_n en mon_en chop dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp_out vdd 0 kisqua
++ cal_hold div_rst_n en mon_en chop cal dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp_out vdd 0 kisqua
 * samplers of the four lanes, and the logic's counter on fb
 ci_p i_p 0 150f
 ci_n i_n 0 150f

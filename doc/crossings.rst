@@ -111,6 +111,9 @@ What the misses mean
   div_tspc_drive_bcs). The macro's own second div2_cml runs from the same current.
 - The bias block's supply lines grow at slow_passives_fast (vbvar 108 mV/V against 10 to 21 mV/V
   elsewhere), which is why pushing reaches 20 MHz/V there. It stays under the specification's 75 MHz/V.
-- qmon reads 18 codes at zero skew at slow_cold, about 1.8 degrees at its 10 codes a degree there,
-  so the chop does not cancel the mixers' difference at that crossing (pending monitor_cold_offset).
+- The second cut of qmon read 18 codes at zero skew at slow_cold, about 1.8 degrees at its 10 codes a
+  degree there, because the chop did not cancel the mixers' difference. Its third cut, a
+  current-commutating detector, reads -0.03 degree at zero skew and -4.52 to +4.55 degrees at -6 to +6
+  degrees there (``qmon_char`` at slow_cold_1p14V_m40C, 610 s of CPU, note: qmon design). Only qmon_char
+  was run again at that crossing.
 - The clock buffer's duty cycle at slow_cold stays inside the specification's 47 to 53 %.

@@ -87,12 +87,12 @@ The transformer, the QVCO and the macro are hand-written SPICE under ``spice/``.
      - en ib_feed ib_bufi ib_bufq ib_div1 ib_div2 ib_dummy ib_cp ib_mon vbvar vbcm vref vdd vss
      - 50 MOS, 4 rppd, 1 rsil, 5 cap_cmim
    * - ``qmon``
-     - i_p q_p i_n q_n dac6..dac0 chop en clk cmp_out vdd vss
-     - 36 MOS, 8 rppd, 2 cap_cmim
+     - i_p q_p i_n q_n dac6..dac0 chop cal en clk ibias cmp_out vdd vss
+     - 99 MOS, 19 rppd, 17 cap_cmim
 
 The macro ``kisqua`` has the ports ref, i_p i_n q_p q_n, fb, band4..band0, trim5..trim0, cal_hold,
-div_rst_n, en, mon_en, chop, dac6..dac0, cmp_out, vdd and vss. It adds estimated wire loads between the
-blocks at 0.15 fF/um.
+div_rst_n, en, mon_en, chop, cal, dac6..dac0, cmp_out, vdd and vss. It adds estimated wire loads between
+the blocks at 0.15 fF/um. qmon takes its current from the bias block's ib_mon.
 
 Logic
 -----
@@ -104,10 +104,16 @@ counts (6.000 GHz). The found code and its neighbours are counted again, and the
 that count is more than the tolerance (12 counts) from 2048, cal_fail is asserted and cal_hold stays
 high. Otherwise cal_hold falls, and lock is asserted once the difference between a Gray-coded fb count
 and the reference count has stayed within one count for 1024 cycles. Lock clears when the difference
-moves by two counts, and stays clear until a recalibration. After the first lock the trim search
-takes one full chopped monitor reading, sets the lower trim bits from sign decisions at that reading's
-centre code, and corrects the code downward while the residual reading is positive. The counts, the
-synchronisation and the tests are in the design note on the calibration logic.
+moves by two counts, and stays clear until a recalibration.
+
+After the first lock the logic takes a monitor reading, runs the trim search and takes a second reading.
+A reading finds the chopped trip codes of qmon's offset DAC with cal high and with cal low, one decision
+a reference cycle, and gives the quadrature error in degrees as CAL x R / (Rcal - R), where cal adds a
+known angle CAL (5.625 degrees by the ratio of qmon's tail currents) and R and Rcal are the two chopped
+readings. It takes 41 reference cycles. The search sets the six trim bits by successive approximation,
+one decision a bit at the centre code of the reading before it (two for the last two bits), and takes
+20 reference cycles (80 ns). The counts, the synchronisation, the arithmetic and the tests are in the
+design note on the calibration logic.
 
 Loop model
 ----------
@@ -186,6 +192,18 @@ step (50 steps a 6 GHz cycle). The loop had settled by about 230 ns at every cor
 of commit d532ef0, and the lock rule applied to those records cut at 320 ns gives locked 1 with a
 static phase error of 0.86, 1.28 and 3.94 ps at typical, slow and fast. The detector's flip-flops start cleared. ``kisqua.loop`` judges the
 record by the lock rule and prints locked, static_phase_error_ps and power_mw.
+
+The whole transistor loop runs only at typical, because it takes about 25 minutes of CPU. At the slow and
+fast corners the ``loop`` command bench (``kisqua.loop_bench``) runs the specification's two-run
+substitute (note: loop two-run substitute). A fit run of the macro holds vtune 20 mV either side of the
+preset and gives the oscillator's frequency against vtune, the divider chain's delay and the first fb
+edge. Ten reference cycles of the whole macro then start in lock, with vtune and C1 at the measured lock
+voltage and the reference placed about 30 ps from the first fb edge, and must show 24 VCO cycles in every
+reference cycle and a correction of the right sign in both vtune and the filter's charge. The settling
+run closes the loop around the phase-domain oscillator (``model/qvco.va``) fitted with those figures and a
+delay line for the dividers, with the detector, pump, filter, bias and vreg as transistors, and is judged
+by the lock rule from the same start as the whole loop. locked is 1 only when both runs pass. The static
+phase error at slow and fast comes from the settling run and the power from the ten cycles.
 
 CPU
 ---

@@ -257,3 +257,75 @@ the two searches give lock voltages 0.2 mV apart.
        start, where the plain follower gave 2.5 MHz); ``loop`` (rows lock_typical and lock_corners):
        locked at all three corners with a static phase error of 1.3, 1.6 and 4.2 ps at typical, slow and
        fast.
+
+Review of the logic and model
+-----------------------------
+
+The landed loop, logic and model were rerun at typical and read against the plan's CPU budget. The cases
+below were found. N1 and N3 are mended here; the others have their pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The plan's CPU budget was three to fifteen times too low. The loop took 39 to 44 minutes a corner,
+       the logic bench 39 minutes of CPU, and a tankcore run with the trim search 66 minutes, so CI took
+       98.6 minutes with the quadrature and monitor rows still outside it.
+     - serious
+     - The loop runs whole at typical only and by the specification's two-run substitute at slow and fast
+       (7.1 and 8.6 minutes of CPU). The logic bench takes 2 to 3 minutes: the detector is gated while it
+       cannot reach vtune, the reference has no breakpoints outside the detector's window and fb no longer
+       rings. The trim search takes 20 reference cycles (82 ns) at the centre code of the reading before
+       it. Decks with the logic set ``xtrtol=7``, since an XSPICE instance makes ngspice cut trtol to 1
+       and double the time points, and their bridges and d_cosim have realistic delays. The
+       configurations run side by side. A tankcore run still takes 11.6 to 12.8 minutes (pending
+       tankcore_cpu).
+     - CI's run-time table and the CPU table of the design document; notes on the loop's two-run
+       substitute, the logic bench's run time and the benches with the logic.
+   * - N2
+     - div6_tspc does not divide at slow and cold, the second div2_cml stops with fast passives at the slow
+       process, and qmon read 1.8 degrees at zero skew at slow and cold.
+     - serious
+     - qmon's third cut reads -0.03 degree at zero skew at slow and cold (``qmon_char`` at the crossing).
+       The divider chain is not mended yet.
+     - Pending: div6_cold_crossing, div_tspc_drive_bcs.
+   * - N3
+     - The monitor's reading had no gain that the product knows: the passive mixers' slope at quadrature
+       was not their mean slope, and it moved by 29 % between ideal drive and the buffered phases.
+     - serious
+     - qmon's third cut is a current-commutating detector with a calibration current of a sixteenth of
+       its tail, which stands for 5.625 degrees. The logic reads the chopped trip codes with cal high and
+       low and gives the error in degrees as CAL x R / (Rcal - R). The gain is exact only for phases
+       whose edges do not overlap, and the buffered phases take 37 to 72 ps to switch, so the reading is
+       0.52 to 0.94 of the error in the monitor bench.
+     - ``monitor`` at three corners and over the mismatch run (rows monitor_accuracy,
+       monitor_accuracy_mismatch, monitor_sign) and ``qmon_char``; pending: monitor_accuracy,
+       monitor_accuracy_mismatch.
+   * - N4
+     - A lost reference leaves lock high, loss of lock leaves the sequencer in run, and an aborted trim
+       search leaves its partial code.
+     - serious
+     - Not mended yet.
+     - Pending: logic_reference_loss.
+   * - N5
+     - The ripple jitter at slow has under 1 % margin, most of it from div6_tspc's input swing.
+     - moderate
+     - Not mended yet.
+     - Pending: div6_ripple.
+   * - N6
+     - The QVCO's phase noise at 1 MHz is 13 to 30 dB above an LC oscillator's, from the feed's mirror.
+     - moderate
+     - Not mended yet.
+     - Pending: noise_allocation.
+   * - N7
+     - The phases bench leaves qmon off its phases, the model-bench note is out of date, and the spur uses
+       the mid-window gain at every window point.
+     - minor
+     - Not mended yet.
+     - Pending: review_minor.

@@ -104,7 +104,6 @@ def figures(readings, waves):
     for number, (reading, truth) in enumerate(zip(readings, measured), start=1):
         result[f"reading_{number}_deg"] = reading.degrees
         result[f"measured_{number}_deg"] = truth
-        result[f"trim_{number}"] = reading.trim
     result["error_deg"] = error
     result["sign_errors"] = wrong
     return result

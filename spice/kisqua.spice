@@ -2,7 +2,7 @@
 
 .subckt kisqua ref i_p i_n q_p q_n fb
 + band4 band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0
-+ cal_hold div_rst_n en mon_en chop dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp_out vdd vss
++ cal_hold div_rst_n en mon_en chop cal dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp_out vdd vss
 
 * BIAS AND CLOCK RAIL
 xbias en ib_feed ib_bufi ib_bufq ib_div1 ib_div2 ib_dummy ib_cp ib_mon vbvar vbcm vref vdd vss bias
@@ -34,7 +34,7 @@ xcp dn dnb up upb vtune cal_hold vref ib_cp vdd vss cp
 xlf vtune vss lf
 
 * MONITOR
-xmon i_p q_p i_n q_n dac6 dac5 dac4 dac3 dac2 dac1 dac0 chop mon_en ref cmp_out vdd vss qmon
+xmon i_p q_p i_n q_n dac6 dac5 dac4 dac3 dac2 dac1 dac0 chop cal mon_en ref ib_mon cmp_out vdd vss qmon
 
 * WIRE LOADS
 * Estimates for the routes between blocks, at 0.15 fF/um.

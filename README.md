@@ -3,12 +3,16 @@
 Kisqua is a 6.0 GHz quadrature clock generator on IHP SG13G2 for a four-lane 12 Gb/s half-rate receiver.
 It is an integer-N charge-pump PLL with a 250 MHz reference and N = 24. The oscillator is a ring of two LC
 tanks coupled through transformers, so the passives set the frequency and the four phases sit 90 degrees
-apart. Every analog block is a transistor schematic, and the whole loop runs in ngspice on them. It locks
-at the typical, slow and fast corners from a start 10 mV and 100 ps off lock. The calibration logic is
-written in SystemVerilog and runs in ngspice around a loop model whose oscillator is a phase-domain
-Verilog-A block. A model bench fits the linear loop to the transistors at each corner and gives the
-bandwidth, the ripple jitter and a random-jitter estimate. The quadrature trim loop on transistors,
-the model's cold start at every corner and the drawn tank core are not built yet.
+apart. Every analog block is a transistor schematic, and the whole loop runs in ngspice on them at the
+typical corner, where it locks from a start 10 mV and 100 ps off lock. At the slow and fast corners lock
+is shown by the specification's two-run substitute: ten reference cycles of the transistor loop started
+in lock, and a settling run around a phase-domain oscillator fitted to the transistors at that corner.
+The calibration logic is written in SystemVerilog and runs in ngspice around a loop model whose
+oscillator is a phase-domain Verilog-A block. The quadrature monitor reads the error in degrees with a
+gain that it measures from a calibration current, and the logic's trim search on the transistors sets
+the quadrature within half a degree at every corner. A model bench fits the linear loop to the
+transistors at each corner and gives the bandwidth, the ripple jitter and a random-jitter estimate. The
+model's cold start at every corner and the drawn tank core are not built yet.
 
 ```
  ref 250 MHz --> pfd --up/dn--> cp --> lf --vtune--> qvco: qvco_core + qvco_feed + 2 transformers
@@ -164,10 +168,10 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on
 make lock     # set-up, netlists, the transistor loop at typical with its figures, doc/figures/lock_transient.png
 make test     # set-up, netlists, the oscillator model, pytest, the logic's Icarus tests, then signoff run
 make crossings  # each block's shortest bench at the four crossings, outside CI (doc/crossings.rst)
-make tankcore   # the quadrature rows' bench with the logic's trim search on transistors, outside CI
 ```
 
-`bash .ci/run` installs the packages, runs `make` and `make test`, and prints the pending list and each
-bench's run time. `make test` runs `signoff run` on `signoff/kisqua.toml` (the macro) and on
-`signoff/qvco_core.toml` (the tank core's own rows, open until the core is drawn). Design benches
+`bash .ci/run` installs the packages, runs `make` and `make test`, and prints the pending list, each
+run's minutes, their sum and its own time. `make test` runs `signoff run` on `signoff/kisqua.toml` (the
+macro) and on `signoff/qvco_core.toml` (the tank core's own rows, open until the core is drawn) side by
+side, each line tagged with the configuration's name. Design benches
 without a row run one at a time with `signoff sim signoff/kisqua.toml BENCH --corner typ_1p20V_27C`.

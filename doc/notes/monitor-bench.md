@@ -36,4 +36,14 @@ At slow_cold_1p14V_m40C qmon_char reads 0.75 to 0.80 of the applied skew and -0.
 
 ## Bench
 
-The monitor bench is not part of this work. qmon_char reads the trip levels from the comparator's input at two adjacent codes, so it needs about 100 ns of simulation for the four readings of one skew and about 11 minutes of CPU for five skews at one corner. A bench that runs the logic's own search costs one decision a reference cycle and seven decisions a trip code.
+`benches/monitor.sp` (post `kisqua.monitor`) holds the same circuit as the tankcore bench: the tank core with its coils and feed, the bias block, both clkbufs with their 150 fF loads and taps, the divider stages on the I tap and qmon on the buffered phases, with the band and vtune presets of the loop bench. The logic's monitor reading runs in Icarus through d_cosim as in the tankcore bench, and the bench sets the trim code itself through 1 kohm: 32 less the corner's number of codes for about 6 degrees (17, 28 and 13 at typical, slow and fast, from the trim steps above) for the first reading, and 32 plus that number for the second. Each reading takes 41 reference cycles. `kisqua.monitor` pairs each `logic_reading` line of the run log with the quadrature error of the buffered phases over the same reading, from their rising crossings at half swing (the mean of the p and n pairs, positive when Q lags), and prints error_deg, the largest difference, and sign_errors, the readings of the wrong sign where the phases' error is a degree or more.
+
+Schematic, `signoff sim` of the cells committed with this note, no device mismatch:
+
+| corner | first reading / phases (deg) | second reading / phases (deg) | error_deg | sign_errors | CPU (min) |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | -4.875 / -5.861 | +5.250 / +6.102 | 0.99 | 0 | 16.2 |
+| slow_1p14V_125C | -3.625 / -7.003 | +4.125 / +7.336 | 3.38 | 0 | 14.8 |
+| fast_1p26V_m40C | -4.375 / -5.130 | +5.000 / +5.328 | 0.75 | 0 | 16.5 |
+
+The reading is 0.83 to 0.94 of the phases' error at typical and fast and 0.52 to 0.56 at slow, where the phases switch slowest, as qmon_char predicts for the commutator's gain. The sign is right in every run. A run simulates 355 ns, about 2.7 s of CPU a ns, against the 6 minutes a run that the CPU budget allows.
