@@ -171,6 +171,9 @@ Where the build departs from the plan
 - vreg's pass device is steered by a fast loop through a diode on vdd instead of a slow amplifier with a
   large gate capacitor, for the divider's load step (note: vreg load step).
 - The pump has a vref input for cal_hold, and the monitor takes the reference as its comparator clock.
+- qmon is a current-commutating detector with a current DAC and a calibration current from the bias
+  block's ib_mon, not a rising-edge phase detector with a resistor ladder, so that its reading has a gain
+  that the product measures (note: qmon design). The macro gains the cal pin for it.
 - ``coil_mismatch`` acts on the secondary of transformer I, where 1 % moves the quadrature by 3.0
   degrees at typical against 0.7 degree on a primary (``qvco_trim``, schematic; second review, case S2).
 
@@ -213,58 +216,176 @@ here. A scratch run of the present macro for 3 ns at typical took 3.75 Newton it
 and 9.4 s of CPU per simulated ns, 80 % of it in loading the devices; KLU in place of the default
 solver made no difference. The plan counted 2.7 s per ns for a 300-transistor loop (note: loop CPU).
 
-Wall-clock times of single runs on this machine, with six to ten other ngspice runs sharing its eight
-cores (schematic, ``signoff sim``, one thread a run):
+The table gives the runs of CI's ``signoff run`` of commit 6480339 on a clean clone (``.ci/run``,
+schematic). Its minutes are each run's wall time from its deck or command to the end of its log, as
+``.ci/run`` prints them; ``signoff run`` runs at most eight tools at a time on the eight cores, one
+thread a run, so a run's wall time stands for its CPU time. Simulated ns are read from the decks. The
+plan column is the budget of the architecture (section CPU), about 715 CPU-minutes against 720 for 90
+minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - corner
-     - minutes
-   * - ``loop``, first build (about 600 transistor equivalents)
-     - typ_1p20V_27C
-     - 84
-   * - ``loop``, four lock-voltage runs of 20 ns, start run 45 ns, closed loop 500 ns (commit a22f444)
-     - typ, slow, fast
-     - 104, 93, 104
-   * - ``loop``, two lock-voltage runs, closed loop 500 ns, in CI's ``signoff run`` of commit d532ef0
-     - typ, slow, fast
-     - 94.6, 83.6, 91.8
-   * - ``loop``, closed loop 320 ns (this bench), in CI's ``signoff run`` of commit 5ca55c1
-     - typ, slow, fast
-     - 44, 39, 43
-   * - ``tune``
-     - typ, slow, fast
-     - 25, 22, 26
-   * - ``cm``
-     - typ, slow, fast
-     - 17, 15, 18
-   * - ``phases``
-     - typ, slow, fast
-     - 7, 6, 4
-   * - ``push``, with the divider chain on the I tap
-     - typ, slow, fast
-     - 12, 10, 11
-   * - ``vreg_char``
-     - typ, slow, fast
-     - 16, 17, 17
-   * - ``vreg_step``
-     - typ, slow, fast
-     - 23, 22, 22
-   * - ``qvco_settle``
-     - typ, slow, fast
-     - 4, 4, 4
-   * - ``model``, fits, linear loop and noise estimate
-     - typ, slow, fast
-     - 10, 11, 12
-   * - ``logic``, reset test and three model cases one after another
-     - typ_1p20V_27C
-     - 24 with two cases at a time (37 minutes of CPU)
+   * - bench
+     - runs in CI
+     - simulated ns a run
+     - minutes a run
+     - minutes in all
+     - plan, in all
 
-``signoff run`` runs at most eight tools at a time. In CI's run of commit 5ca55c1 every bench had
-ended within 72 minutes: the loop took 39 to 44 minutes a corner, the logic bench 32, ``tune`` 13 to 16,
-``vreg_step`` 13 and ``model`` 9 to 10. The faults run after every other check, and the logic fault reruns
-the whole logic bench (the reset test and the three model cases, about 35 minutes), so it sets the end of
-``.ci/run``, 98.6 minutes on a clean clone (see the ci_time row of the pending list). Each loop corner is still over the specification's
-30 minutes, so the corners need its two-run substitute.
+   * - ``loop`` at typical, the whole transistor loop
+     - 1
+     - 405 (two 20 ns lock-voltage runs, a 45 ns start run, 320 ns closed)
+     - 25.5
+     - 25.5
+     - 45
+
+   * - ``loop`` at slow and fast, the two-run substitute
+     - 2
+     - about 20 fit, 45 ten cycles (transistors), 350 settling (model oscillator)
+     - 8.0, 9.3
+     - 17.3
+     - 24
+
+   * - ``tankcore``, reading and trim search, corners and mismatch run
+     - 18
+     - 265
+     - 8.8 to 11.0
+     - 173.7
+     - 180
+
+   * - ``monitor``, two readings at two trim codes, corners and mismatch run
+     - 9
+     - 355
+     - 12.1 to 14.0
+     - 117.8
+     - 54
+
+   * - ``model``, block fits, linear loop, noise estimate
+     - 3
+     - fits of 5 to 22 ns, AC and noise
+     - 4.4 to 4.8
+     - 13.9
+     - 30
+
+   * - ``tune``
+     - 3
+     - 241 (67 points of 3.6 ns)
+     - 7.6 to 9.0
+     - 25.1
+     - 60 with ``cm``
+
+   * - ``cm``
+     - 3
+     - 220
+     - 4.4 to 5.4
+     - 14.8
+     - 
+
+   * - ``phases``, corners and mismatch run
+     - 15
+     - 38
+     - 1.0 to 1.4
+     - 17.8
+     - 60
+
+   * - ``push``
+     - 3
+     - 95
+     - 2.7 to 3.5
+     - 9.6
+     - 108 with the five below
+
+   * - ``pump``
+     - 3
+     - 387
+     - 1.5 to 1.6
+     - 4.7
+     - 
+
+   * - ``div_tspc``
+     - 3
+     - about 140
+     - 2.5
+     - 7.5
+     - 
+
+   * - ``vreg_char``
+     - 3
+     - 500, then DC, AC and an 8 us run of vreg alone
+     - 4.5 to 4.7
+     - 13.8
+     - 
+
+   * - ``vreg_step``
+     - 3
+     - 820
+     - 6.3 to 6.5
+     - 19.2
+     - 
+
+   * - ``qvco_settle``
+     - 3
+     - 60
+     - 1.1 to 1.3
+     - 3.6
+     - 
+
+   * - ``logic``, reset test and three model cases
+     - 1
+     - 123, 82 and 122 us of the model (112 s of CPU)
+     - 1.9
+     - 1.9
+     - 8
+
+   * - faults: ``cp_replica_ratio`` (``pump``), ``monitor_dac_unreset`` (``logic``)
+     - 4
+     - as their benches
+     - 1.5 to 2.1
+     - 6.8
+     - 50 for ten faults
+
+   * - sum of the runs built, against 960 CPU-minutes in CI's 120 and 720 in its 90
+     - 77
+     -
+     -
+     - 473
+     -
+   * - still to come: agreement, 100 ns of the transistor loop after a phase step
+     - 3
+     - 100 after the start
+     - 12 planned
+     - 36 planned
+     - 36
+   * - still to come: the drawn core's row, extracted
+     - 6
+     - about 265
+     - 10 planned
+     - 60 planned
+     - 60
+   * - still to come: model's cold start at every corner (in ``model``), the crossing temperatures of the
+       short benches, the circuit, model and layout faults
+     -
+     -
+     -
+     - about 100 planned
+     - within the lines above
+   * - sum with the rows to come
+     -
+     -
+     -
+     - about 670
+     - about 715
+
+The runs built summed 473 minutes and ``.ci/run`` took 62.6 minutes here; the project's CI took 78.5
+minutes on the same commit. The whole transistor loop at typical (25.5 minutes) sets the length of
+the ``kisqua`` configuration with the tankcore and monitor runs beside it; the ``qvco_core``
+configuration runs at the same time and judges no bench yet. The faults run after every other check;
+neither reruns a bench of more than 2.1 minutes. The monitor is 64 minutes over its plan, because a
+reading takes 41 reference cycles of 28 comparator decisions and each of its runs reads twice (pending
+monitor_cpu); tankcore and the loop are within theirs.
+
+Earlier measurements, for the record: the loop took 94.6/83.6/91.8 minutes a corner with its 500 ns
+closed-loop run (CI, commit d532ef0) and 44/39/43 with 320 ns (CI, commit 5ca55c1), where ``.ci/run``
+took 98.6 minutes; the logic bench took 37 minutes of CPU with its three model cases before they were
+shortened (note: logic bench run time).

@@ -284,8 +284,10 @@ below were found. N1 and N3 are mended here; the others have their pending rows.
        rings. The trim search takes 20 reference cycles (82 ns) at the centre code of the reading before
        it. Decks with the logic set ``xtrtol=7``, since an XSPICE instance makes ngspice cut trtol to 1
        and double the time points, and their bridges and d_cosim have realistic delays. The
-       configurations run side by side. A tankcore run still takes 11.6 to 12.8 minutes (pending
-       tankcore_cpu).
+       configurations run side by side. In CI's run of commit 6480339 a tankcore run took 8.8 and 8.9
+       minutes at slow (9.2 to 11.0 elsewhere, 173.7 for the 18 runs against 180 planned), the loop 25.5,
+       8.0 and 9.3 minutes, the logic bench 1.9 and ``.ci/run`` 62.6 minutes. The monitor's nine runs
+       took 117.8 minutes against 54 planned (pending monitor_cpu).
      - CI's run-time table and the CPU table of the design document; notes on the loop's two-run
        substitute, the logic bench's run time and the benches with the logic.
    * - N2

@@ -141,6 +141,32 @@ def phase_edges(time, phase):
     return np.array(edges)
 
 
+def count_cycles(vco_edges, window):
+    """VCO edges in each reference cycle of the window (its ref edges, in order).
+
+    In lock a VCO edge can sit within a fraction of a picosecond of every ref edge, and a drift of
+    0.02 ps a cycle then carries it across one of them: counted at the ref edges, that cycle holds
+    25 edges with no 23 after it, though the VCO has not gained a cycle. So the cycles are counted
+    between points a fixed time ahead of each ref edge, less than a VCO period, placed in the
+    middle of the widest gap that the VCO edges leave over one VCO period. A slip of a whole VCO
+    cycle still leaves one cycle of 23 or 25, since the counts add up to the VCO cycles between the
+    first and last point.
+    """
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    window = np.asarray(window, dtype=float)
+    inside = vco_edges[(vco_edges >= window[0]) & (vco_edges < window[-1])]
+    shift = 0.0
+    if inside.size >= 2:
+        vco_period = np.median(np.diff(inside))
+        before = window[np.searchsorted(window, inside, side="right") - 1]
+        offsets = np.sort(np.mod(inside - before, vco_period))
+        gaps = np.diff(np.concatenate((offsets, [offsets[0] + vco_period])))
+        widest = np.argmax(gaps)
+        # within the VCO period before each ref edge, so the record need not run past the last
+        shift = np.mod(offsets[widest] + gaps[widest] / 2, vco_period) - vco_period
+    return np.diff(np.searchsorted(vco_edges, window + shift))
+
+
 def judge(waves, kvco_sign):
     """Apply the lock rule to a transistor loop record (a dict of columns as read by read_wrdata)."""
     time, ref, fb, vco, vtune, vclk, ivdd, vdd = (column(waves, name) for name in COLUMNS)
@@ -175,7 +201,7 @@ def assess(time, ref, fb, vtune, vclk, ivdd, vdd, vco_edges, ring_started, kvco_
     inside = (time >= window[0]) & (time <= window[-1])
 
     # VCO COUNTS
-    counts = np.diff(np.searchsorted(vco_edges, window))
+    counts = count_cycles(vco_edges, window)
 
     # PHASE ERROR
     fb_edges = crossings(time, fb, np.median(vclk[inside]) / 2, "rise")

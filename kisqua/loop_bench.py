@@ -3,15 +3,14 @@
 import math
 import os
 import re
-import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from kisqua import loop, loop_cycles, loop_fit
 from kisqua.lock import LockError, judge_phase
 from kisqua.model import corner_preset, read_presets
+from kisqua.ngspice import run_deck
 from kisqua.waves import WaveError, column, print_figure, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,17 +66,7 @@ class Runner:
     def run(self, tag, text):
         """Write text as tag.sp, run it and return the log's text."""
         (self.folder / f"{tag}.sp").write_text(text.replace("$ROOT", str(ROOT)))
-        environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            with open(self.folder / f"{tag}.log", "w") as log:
-                status = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=self.folder, env=environment, stdout=log,
-                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-        except OSError as error:
-            raise BenchError(f"{tag}: cannot run ngspice: {error}") from error
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[tag] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        text = (self.folder / f"{tag}.log").read_text(errors="replace")
+        status, text, self.cpu[tag] = run_deck(self.folder, tag, BenchError)
         bad = log_errors(text)
         if status != 0 or bad:
             raise BenchError(f"{tag}: ngspice exit {status}" + (f", {bad[0]}" if bad else ""))

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from kisqua.lock import DIVIDE, LockError, pair_edges, sample_vtune
+from kisqua.lock import DIVIDE, LockError, count_cycles, pair_edges, sample_vtune
 from kisqua.waves import column, crossings
 
 COLUMNS = ("time", "ref", "fb", "vco", "vtune", "ic1", "ic2", "vclk", "ivdd", "vdd")
@@ -93,7 +93,7 @@ def judge(waves, kvco_sign, v_lock):
     vco_edges = crossings(time, vco, 0.0, "rise")
     if vco_edges.size == 0 or vco_edges[-1] < edges[-1]:
         raise LockError("the VCO record ends before the tenth cycle")
-    counts = np.diff(np.searchsorted(vco_edges, edges))
+    counts = count_cycles(vco_edges, edges)
     fb_edges = crossings(time, fb, np.median(vclk[inside]) / 2, "rise")
     errors, taken = pair_edges(edges[:-1], fb_edges, period)
     used = taken[taken >= 0]

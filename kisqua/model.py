@@ -4,9 +4,7 @@ import cmath
 import math
 import os
 import re
-import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from kisqua import noise
+from kisqua.ngspice import run_deck
 from kisqua.waves import WaveError, column, crossings, print_figure, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -323,17 +322,7 @@ class Runner:
         except OSError as error:
             raise ModelError(f"cannot read the deck {deck}: {error}") from error
         (self.folder / f"{tag}.sp").write_text(text.replace("$ROOT", str(ROOT)))
-        environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            with open(self.folder / f"{tag}.log", "w") as log:
-                status = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=self.folder, env=environment,
-                                        stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-        except OSError as error:
-            raise ModelError(f"{tag}: cannot run ngspice: {error}") from error
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[tag] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        log_text = (self.folder / f"{tag}.log").read_text(errors="replace")
+        status, log_text, self.cpu[tag] = run_deck(self.folder, tag, ModelError)
         # ngspice can exit 0 after a failed analysis, so its own words are checked as well
         bad = [line for line in log_text.splitlines()
                if re.search(r"\berror\b|timestep too small|simulation interrupted|singular matrix", line, re.IGNORECASE)

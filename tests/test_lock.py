@@ -204,6 +204,63 @@ def test_count_outside_window_is_ignored():
     assert result.locked
 
 
+# COUNTS AT A VCO EDGE
+
+def drifting_edges(ref_edges, lead_ps, drift_ps, slip_at=None, slip=0):
+    """VCO edges 24 to a reference cycle, the first lead_ps ahead of each ref edge, moving
+    drift_ps later each cycle; slip adds or takes away whole VCO cycles from cycle slip_at on."""
+    period = np.median(np.diff(ref_edges))
+    vco_period = period / lock.DIVIDE
+    edges = []
+    for index in range(-1, ref_edges.size + 1):    # a cycle beyond each end of the window
+        start = ref_edges[0] + period * index
+        offset = 1e-12 * (drift_ps * index - lead_ps)
+        if slip_at is not None and index >= slip_at:
+            offset -= slip * vco_period
+        edges.extend(start + offset + vco_period * np.arange(lock.DIVIDE))
+    return np.sort(np.array(edges))
+
+
+def test_edge_drifting_across_a_ref_edge_counts_24():
+    ref_edges = 1e-9 + 4e-9 * np.arange(21)
+    edges = drifting_edges(ref_edges, lead_ps=0.2, drift_ps=0.02)
+    assert not np.all(np.diff(np.searchsorted(edges, ref_edges)) == 24)  # counted at the ref edges
+    counts = lock.count_cycles(edges, ref_edges)
+    assert counts.tolist() == [24] * 20
+
+
+@pytest.mark.parametrize("slip, wrong", [(1, 25), (-1, 23)])
+def test_slip_of_a_vco_cycle_shows_in_both_directions(slip, wrong):
+    ref_edges = 1e-9 + 4e-9 * np.arange(21)
+    edges = drifting_edges(ref_edges, lead_ps=40.0, drift_ps=0.0, slip_at=12, slip=slip)
+    counts = lock.count_cycles(edges, ref_edges)
+    assert sorted(set(counts.tolist())) == sorted({24, wrong})
+    assert np.count_nonzero(counts == wrong) == 1
+
+
+def test_slip_while_an_edge_sits_at_the_ref_edge_shows():
+    ref_edges = 1e-9 + 4e-9 * np.arange(21)
+    edges = drifting_edges(ref_edges, lead_ps=0.1, drift_ps=0.02, slip_at=5, slip=1)
+    assert 25 in lock.count_cycles(edges, ref_edges)
+
+
+def test_no_vco_edges_count_zero():
+    ref_edges = 1e-9 + 4e-9 * np.arange(21)
+    assert lock.count_cycles(np.array([]), ref_edges).tolist() == [0] * 20
+
+
+def test_phase_record_with_an_edge_at_the_ref_edge_passes():
+    waves = record()
+    drift = 0.02e-12 * lock.DIVIDE / PERIOD          # VCO cycles a reference cycle
+    at_ref = np.interp(waves["time"], waves["ref_edges"], np.arange(waves["ref_edges"].size))
+    # the VCO phase puts an edge 0.2 ps ahead of the window's first ref edge, moving later
+    cycles = lock.DIVIDE * at_ref + 0.2e-12 * lock.DIVIDE / PERIOD - drift * (at_ref - (waves["ref_edges"].size - 21))
+    waves["phase"] = cycles / lock.DIVIDE + lock.FB_PHASE
+    result = lock.judge_phase(waves, kvco_sign=-1)
+    assert result.counts_min == result.counts_max == 24
+    assert result.locked
+
+
 # RING START
 
 def test_ring_start_time():

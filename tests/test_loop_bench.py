@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from kisqua import loop_bench, loop_cycles, loop_fit
+from kisqua import loop_bench, loop_cycles, loop_fit, ngspice
 from kisqua.lock import Lock
 from kisqua.waves import WaveError
 
@@ -121,7 +121,7 @@ def test_failed_simulation_raises(monkeypatch, tmp_path):
     class Done:
         returncode = 1
 
-    monkeypatch.setattr(loop_bench.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(ngspice.subprocess, "run", lambda *args, **kwargs: Done())
     runner = loop_bench.Runner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     with pytest.raises(loop_bench.BenchError):
         runner.run("loop_fit", "title\n.end\n")
@@ -135,7 +135,7 @@ def test_error_in_log_raises(monkeypatch, tmp_path):
         stdout.write("Error: no such vector fb\n")
         return Done()
 
-    monkeypatch.setattr(loop_bench.subprocess, "run", fake)
+    monkeypatch.setattr(ngspice.subprocess, "run", fake)
     runner = loop_bench.Runner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     with pytest.raises(loop_bench.BenchError):
         runner.run("loop_cycles", "title\n.end\n")

@@ -28,18 +28,26 @@ model's cold start at every corner and the drawn tank core are not built yet.
 
 Every figure is from the transistor schematics with estimated wire loads and the kit's pre-layout
 junction areas, except the `model` rows, which come from the linear loop model with parameters that the
-bench measures on the schematic at each corner. Nothing is extracted yet. The columns are the corners typ_1p20V_27C, slow_1p14V_125C
-and fast_1p26V_m40C. The `loop` figures come from CI's `signoff run` of commit 5ca55c1 (the 320 ns
-closed-loop run); every other figure from one `signoff sim` run of the named bench at each corner on
-the cells committed here, which CI's run of the same commit repeated.
+bench measures on the schematic at each corner. Nothing is extracted yet. The columns are the corners
+typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C. The `loop`, `tankcore` and `monitor` figures come
+from CI's `signoff run` of commit 6480339 on a clean clone. The loop at typical is the whole transistor
+loop (320 ns closed); at slow and fast it is the specification's two-run substitute, whose static phase
+error and spans come from the settling run (detector, pump, filter, bias and vreg on transistors, the
+oscillator and dividers as a phase-domain model fitted at the corner) and whose power comes from the
+ten reference cycles on transistors (note: loop two-run substitute). That run judged fast unlocked on a
+count of 25 in one cycle, where a VCO edge drifted 0.02 ps across a ref edge; its record judged again
+with the count of the present code gives the figures below (note: lock count at a VCO edge). Every
+other figure is from one `signoff sim` run of the named bench at each corner on the cells committed
+here, which CI's run of commit 6480339 repeated.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | locked by the lock rule (1 = locked) | 1 | 1 | 1 | 1 | `loop` |
-| static phase error, mean of the last 20 cycles (ps) | 0.86 | 1.28 | 3.94 | at most 40 (stretch) | `loop` |
-| phase-error span, last 20 cycles (ps) | 0.14 | 0.14 | 0.03 | at most 10 (lock rule) | `loop` |
-| vtune span, last 20 cycles (mV) | 0.005 | 0.200 | 0.049 | under 2 (lock rule) | `loop` |
-| supply power in the loop, last 20 cycles (mW) | 34.0 | 28.0 | 39.8 | at most 40 at typical | `loop` |
+| static phase error, mean of the last 20 cycles (ps) | 0.72 | 9.40, settling run | 8.53, settling run | at most 40 (stretch) | `loop` |
+| phase-error span, last 20 cycles (ps) | 0.14 | 0.56, settling run | 0.42, settling run | at most 10 (lock rule) | `loop` |
+| vtune span, last 20 cycles (mV) | 0.004 | 0.061, settling run | 0.021, settling run | under 2 (lock rule) | `loop` |
+| VCO counts and sign of the correction, ten cycles on transistors started in lock | | 24 in each, right sign | 24 in each, right sign | 24, right sign | `loop` |
+| supply power in the loop (mW) | 34.1 | 28.0, ten cycles | 39.9, ten cycles | at most 40 at typical | `loop` |
 | lowest frequency in the window, all bands (GHz) | 5.487 | 5.326 | 5.660 | at most 5.85 | `tune` |
 | highest frequency in the window, all bands (GHz) | 6.425 | 6.273 | 6.559 | at least 6.15 | `tune` |
 | smallest band overlap (MHz) | 60.3 | 51.5 | 66.3 | above 0 | `tune` |
@@ -64,7 +72,14 @@ the cells committed here, which CI's run of the same commit repeated.
 | jitter for 20 mV pp at 10 MHz on vdd, model (ps pp) | 3.20 | 3.97 | 2.15 | at most 4 | `model` |
 | random jitter, 10 kHz to 100 MHz, model estimate (ps rms) | 0.38 | 0.26 | 0.50 | at most 1.5 | `model` |
 | QVCO free-running phase noise at 1 MHz, estimate (dBc/Hz) | -96.1 | -109.2 | -93.5 | | `model` |
-| quadrature error before and after the trim search on transistors, +1 % coil mismatch (deg) | 3.09, 0.07 | | | at most 2.0 after trim | `tankcore` (typical only) |
+| quadrature error before and after the trim search, +1 % coil mismatch (deg) | +3.13, +0.26 | +2.35, +0.57 | +3.60, +0.36 | at most 2.0 after trim | `tankcore` |
+| quadrature error before and after the trim search, -1 % coil mismatch (deg) | -2.93, +0.23 | -2.07, +0.47 | -3.36, +0.21 | at most 2.0 after trim | `tankcore` |
+| quadrature error over the mismatch run, 6 samples at -1 and +1 % (deg) | -6.71 to +7.20 before, -0.76 to +2.14 after | | | at most 2.0 after trim | `tankcore` |
+| trim search, request to trim_done (ns) | 82.3 | 82.4 | 82.3 | | `tankcore` |
+| monitor reading and the phases' error at the bench's two trim codes (deg) | -4.88 / -5.86, +5.25 / +6.10 | -3.63 / -7.00, +4.13 / +7.34 | -4.38 / -5.13, +5.00 / +5.33 | | `monitor` |
+| largest monitor error (deg) | 0.99 | 3.38 | 0.75 | at most 1 | `monitor` |
+| largest monitor error over the mismatch run, 6 samples (deg) | 1.27 to 3.16 | | | at most 1 | `monitor` |
+| monitor readings of the wrong sign | 0 | 0 | 0 | 0 | `monitor` |
 | vdd-to-vclk rejection at 10 MHz, clock stages running (dB) | 30.9 | 26.1 | 32.9 | at least 20 (own row) | `vreg_char` |
 | vclk move when the ring starts and stops (mV) | -11.0, +11.8 | -12.7, +13.5 | -8.9, +9.4 | within 20 (own row) | `vreg_step` |
 | QVCO frequency change 20 to 60 ns after its start (MHz) | 0.05 | 0.08 | 0.11 | within 0.2 (own row) | `qvco_settle` |
@@ -75,6 +90,13 @@ div6_tspc's input stage is the next change (note: model bench). Random jitter an
 estimates from the oscillator's impulse sensitivity function and `.noise` (note: noise budget).
 `doc/figures/phase_noise.png` is generated by `python3 -m kisqua.noise_plot` from the noise record
 (`noise/noise_spectra.txt`) of the `model` run at typical named above. The crossings of the specification's ranges are in `doc/crossings.rst`.
+
+The monitor reads in degrees with a gain taken from its own calibration current, but on the buffered
+phases its detector's slope is 0.52 to 0.94 of what that current assumes, the least at the slow corner,
+where the phases switch slowest (note: qmon commutator gain). The trim search needs only the monitor's
+sign and sets the quadrature within 0.6 degree at every corner. Under device mismatch qmon's own
+offset, which the chop does not remove, stays in the null, and one sample of twelve ends 2.14 degrees
+off (note: tankcore bench).
 
 The worst common-mode ratio at typical and fast is the supply-ramp run's slow drift (its tone is at
 0 GHz); the kick runs give 0.0010 and 0.0012. The rows of the specification that are not met or not

@@ -32,7 +32,7 @@ The loop is locked when every check below passes. The last 20 reference cycles a
 | check | cycles | requirement |
 |---|---|---|
 | start direction | first 10 | vtune moves at least 10 mV in the direction sign(phase error) x sign(kvco), from a settled start |
-| VCO count | last 20 | exactly 24 rising vco crossings in every cycle |
+| VCO count | last 20 | exactly 24 rising vco crossings in every cycle, counted between points a fixed time (under one VCO period) ahead of each ref edge, in the middle of the widest gap the VCO edges leave (note: lock count at a VCO edge) |
 | pairing | last 20 | every ref edge that opens a cycle has its fb edge, and no fb edge is left over |
 | phase error span | last 20 | at most 10 ps |
 | mean phase error | last 20 | within +-50 ps |
