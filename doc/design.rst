@@ -216,7 +216,7 @@ here. A scratch run of the present macro for 3 ns at typical took 3.75 Newton it
 and 9.4 s of CPU per simulated ns, 80 % of it in loading the devices; KLU in place of the default
 solver made no difference. The plan counted 2.7 s per ns for a 300-transistor loop (note: loop CPU).
 
-The table gives the runs of CI's ``signoff run`` of commit 6480339 on a clean clone (``.ci/run``,
+The table gives the runs of CI's ``signoff run`` of commit 18b9888 on a clean clone (``.ci/run``,
 schematic). Its minutes are each run's wall time from its deck or command to the end of its log, as
 ``.ci/run`` prints them; ``signoff run`` runs at most eight tools at a time on the eight cores, one
 thread a run, so a run's wall time stands for its CPU time. Simulated ns are read from the decks. The
@@ -236,104 +236,104 @@ minutes on 8 cores.
    * - ``loop`` at typical, the whole transistor loop
      - 1
      - 405 (two 20 ns lock-voltage runs, a 45 ns start run, 320 ns closed)
-     - 25.5
-     - 25.5
+     - 25.1
+     - 25.1
      - 45
 
    * - ``loop`` at slow and fast, the two-run substitute
      - 2
      - about 20 fit, 45 ten cycles (transistors), 350 settling (model oscillator)
-     - 8.0, 9.3
-     - 17.3
+     - 8.2, 9.4
+     - 17.6
      - 24
 
    * - ``tankcore``, reading and trim search, corners and mismatch run
      - 18
      - 265
-     - 8.8 to 11.0
-     - 173.7
+     - 8.1 to 11.0
+     - 164.0
      - 180
 
    * - ``monitor``, two readings at two trim codes, corners and mismatch run
      - 9
      - 355
-     - 12.1 to 14.0
-     - 117.8
+     - 10.7 to 12.1
+     - 105.7
      - 54
 
    * - ``model``, block fits, linear loop, noise estimate
      - 3
      - fits of 5 to 22 ns, AC and noise
-     - 4.4 to 4.8
-     - 13.9
+     - 4.3 to 4.7
+     - 13.6
      - 30
 
    * - ``tune``
      - 3
      - 241 (67 points of 3.6 ns)
-     - 7.6 to 9.0
-     - 25.1
+     - 7.8 to 9.0
+     - 25.3
      - 60 with ``cm``
 
    * - ``cm``
      - 3
      - 220
-     - 4.4 to 5.4
-     - 14.8
-     - 
+     - 4.2 to 5.2
+     - 14.3
+     -
 
    * - ``phases``, corners and mismatch run
      - 15
      - 38
-     - 1.0 to 1.4
-     - 17.8
+     - 1.0 to 1.3
+     - 17.2
      - 60
 
    * - ``push``
      - 3
      - 95
-     - 2.7 to 3.5
-     - 9.6
+     - 2.7 to 3.4
+     - 9.4
      - 108 with the five below
 
    * - ``pump``
      - 3
      - 387
-     - 1.5 to 1.6
-     - 4.7
-     - 
+     - 1.5
+     - 4.5
+     -
 
    * - ``div_tspc``
      - 3
      - about 140
-     - 2.5
-     - 7.5
-     - 
+     - 2.4 to 2.5
+     - 7.4
+     -
 
    * - ``vreg_char``
      - 3
      - 500, then DC, AC and an 8 us run of vreg alone
-     - 4.5 to 4.7
-     - 13.8
-     - 
+     - 4.4 to 4.5
+     - 13.4
+     -
 
    * - ``vreg_step``
      - 3
      - 820
-     - 6.3 to 6.5
-     - 19.2
-     - 
+     - 6.2 to 6.4
+     - 18.9
+     -
 
    * - ``qvco_settle``
      - 3
      - 60
-     - 1.1 to 1.3
-     - 3.6
-     - 
+     - 1.1 to 1.2
+     - 3.5
+     -
 
    * - ``logic``, reset test and three model cases
      - 1
-     - 123, 82 and 122 us of the model (112 s of CPU)
+     - 123, 82 and 122 us of the model (110 s of CPU)
      - 1.9
      - 1.9
      - 8
@@ -341,15 +341,15 @@ minutes on 8 cores.
    * - faults: ``cp_replica_ratio`` (``pump``), ``monitor_dac_unreset`` (``logic``)
      - 4
      - as their benches
-     - 1.5 to 2.1
-     - 6.8
+     - 1.5 to 2.0
+     - 6.6
      - 50 for ten faults
 
    * - sum of the runs built, against 960 CPU-minutes in CI's 120 and 720 in its 90
      - 77
      -
      -
-     - 473
+     - 448
      -
    * - still to come: agreement, 100 ns of the transistor loop after a phase step
      - 3
@@ -374,14 +374,15 @@ minutes on 8 cores.
      -
      -
      -
-     - about 670
+     - about 645
      - about 715
 
-The runs built summed 473 minutes and ``.ci/run`` took 62.6 minutes here; the project's CI took 78.5
-minutes on the same commit. The whole transistor loop at typical (25.5 minutes) sets the length of
+The runs built summed 448 minutes and ``.ci/run`` took 59.6 minutes on a clean clone here; the
+project's CI took 78.5 minutes on commit 6480339, whose runs summed 473 minutes on this machine. The
+whole transistor loop at typical (25.1 minutes) sets the length of
 the ``kisqua`` configuration with the tankcore and monitor runs beside it; the ``qvco_core``
 configuration runs at the same time and judges no bench yet. The faults run after every other check;
-neither reruns a bench of more than 2.1 minutes. The monitor is 64 minutes over its plan, because a
+neither reruns a bench of more than 2.0 minutes. The monitor is 52 minutes over its plan, because a
 reading takes 41 reference cycles of 28 comparator decisions and each of its runs reads twice (pending
 monitor_cpu); tankcore and the loop are within theirs.
 

@@ -284,10 +284,10 @@ below were found. N1 and N3 are mended here; the others have their pending rows.
        rings. The trim search takes 20 reference cycles (82 ns) at the centre code of the reading before
        it. Decks with the logic set ``xtrtol=7``, since an XSPICE instance makes ngspice cut trtol to 1
        and double the time points, and their bridges and d_cosim have realistic delays. The
-       configurations run side by side. In CI's run of commit 6480339 a tankcore run took 8.8 and 8.9
-       minutes at slow (9.2 to 11.0 elsewhere, 173.7 for the 18 runs against 180 planned), the loop 25.5,
-       8.0 and 9.3 minutes, the logic bench 1.9 and ``.ci/run`` 62.6 minutes. The monitor's nine runs
-       took 117.8 minutes against 54 planned (pending monitor_cpu).
+       configurations run side by side. In CI's run of commit 18b9888 a tankcore run took 8.1 and 8.2
+       minutes at slow (up to 11.0 elsewhere, 164.0 for the 18 runs against 180 planned), the loop 25.1,
+       8.2 and 9.4 minutes, the logic bench 1.9 and ``.ci/run`` 59.6 minutes. The monitor's nine runs
+       took 105.7 minutes against 54 planned (pending monitor_cpu).
      - CI's run-time table and the CPU table of the design document; notes on the loop's two-run
        substitute, the logic bench's run time and the benches with the logic.
    * - N2

@@ -30,15 +30,14 @@ Every figure is from the transistor schematics with estimated wire loads and the
 junction areas, except the `model` rows, which come from the linear loop model with parameters that the
 bench measures on the schematic at each corner. Nothing is extracted yet. The columns are the corners
 typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C. The `loop`, `tankcore` and `monitor` figures come
-from CI's `signoff run` of commit 6480339 on a clean clone. The loop at typical is the whole transistor
+from CI's `signoff run` of commit 18b9888 on a clean clone. The loop at typical is the whole transistor
 loop (320 ns closed); at slow and fast it is the specification's two-run substitute, whose static phase
 error and spans come from the settling run (detector, pump, filter, bias and vreg on transistors, the
 oscillator and dividers as a phase-domain model fitted at the corner) and whose power comes from the
-ten reference cycles on transistors (note: loop two-run substitute). That run judged fast unlocked on a
-count of 25 in one cycle, where a VCO edge drifted 0.02 ps across a ref edge; its record judged again
-with the count of the present code gives the figures below (note: lock count at a VCO edge). Every
-other figure is from one `signoff sim` run of the named bench at each corner on the cells committed
-here, which CI's run of commit 6480339 repeated.
+ten reference cycles on transistors (note: loop two-run substitute). CI's run of the commit before,
+6480339, judged fast unlocked on a count of 25 in one cycle, where a VCO edge drifted 0.02 ps across a
+ref edge (note: lock count at a VCO edge). Every other figure is from one `signoff sim` run of the
+named bench at each corner on the cells committed here, which CI's run of commit 18b9888 repeated.
 
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|

@@ -74,7 +74,7 @@ One run of `signoff sim signoff/kisqua.toml loop --corner CORNER --samples 0` at
 | fit_chain_delay_ps | fit | schematic | 945 | 673 |
 | fit_fb_rise_ps | fit | schematic | 133 | 77 |
 
-In CI's run of commit 6480339, with qmon's third cut in the macro, the settling run at fast counted 25 VCO cycles in one of the last 20 reference cycles and the bench printed locked 0; the count was a VCO edge drifting 0.02 ps across a ref edge, not a slip, and the count now cuts its cycles away from the VCO edges (note: lock count at a VCO edge). That run's record judged again gives locked 1 with the same 8.53 ps.
+In CI's run of commit 6480339, with qmon's third cut in the macro, the settling run at fast counted 25 VCO cycles in one of the last 20 reference cycles and the bench printed locked 0; the count was a VCO edge drifting 0.02 ps across a ref edge, not a slip, and the count now cuts its cycles away from the VCO edges (note: lock count at a VCO edge). That run's record judged again gives locked 1 with the same 8.53 ps, and CI's run of commit 18b9888 gave locked 1 at slow and fast with the same figures.
 
 The power matches the whole loop's 28.0 and 39.8 mW at slow and fast (CI's run of commit 5ca55c1), which was read over its last 20 cycles in lock. The static phase error does not: the whole loop gave 1.28 and 3.94 ps there. The model's fb crosses 30 to 60 % of vclk within 2 ps of div6_tspc's edge but has a longer foot and reaches the top sooner, and the model puts no tank feedthrough on vtune and no div6_tspc current on vclk. Which of these sets the 5 to 8 ps has not been found. The figure is the stretch row's, and both lie far inside its 40 ps.
 

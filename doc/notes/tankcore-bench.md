@@ -31,6 +31,6 @@ The monitor's reading before the search gave +2.75, -1.25 and +3.50 degrees at t
 
 ## CPU
 
-A run simulates about 265 ns. Under `signoff sim`, with six runs sharing the machine, a run took 11.6 to 12.8 minutes of CPU (user time), about 2.7 s a simulated ns. In CI's run of commit 6480339, one run a core, the 18 runs took 8.8 to 11.0 minutes each (wall time, 8.8 and 8.9 at slow) and 173.7 minutes in all, within the 10 minutes a run at the slow corner and the 180 minutes of the CPU budget. The reading before the search is two thirds of a run; a reading that finds only the cal-low pair, which is all the centre needs, would bring a `signoff sim` run from 11.6 to 12.8 minutes to about 7. It is not built.
+A run simulates about 265 ns. Under `signoff sim`, with six runs sharing the machine, a run took 11.6 to 12.8 minutes of CPU (user time), about 2.7 s a simulated ns. In CI's run of commit 18b9888, one run a core, the 18 runs took 8.1 to 11.0 minutes each (wall time, 8.1 and 8.2 at slow) and 164.0 minutes in all, within the 10 minutes a run at the slow corner and the 180 minutes of the CPU budget. The reading before the search is two thirds of a run; a reading that finds only the cal-low pair, which is all the centre needs, would bring a `signoff sim` run from 11.6 to 12.8 minutes to about 7. It is not built.
 
 The search we replaced took about 2.1 us, and the one before this bench's present form took 553 ns with one correction at typical, about 66 minutes a run at the time (note: calibration logic).
