@@ -229,7 +229,7 @@ minutes on 8 cores.
    * - bench
      - runs in CI
      - simulated ns a run
-     - minutes a run
+     - CPU minutes a run
      - minutes in all
      - plan, in all
 
@@ -312,7 +312,7 @@ minutes on 8 cores.
 
    * - ``vreg_char``
      - 3
-     - 500, then DC, AC and an 8 us run of vreg alone
+     - 500, then DC, AC and an 8 us run at 1 ns steps
      - 4.4 to 4.5
      - 13.4
      -

@@ -251,10 +251,11 @@ def test_no_vco_edges_count_zero():
 
 def test_phase_record_with_an_edge_at_the_ref_edge_passes():
     waves = record()
-    drift = 0.02e-12 * lock.DIVIDE / PERIOD          # VCO cycles a reference cycle
+    per_ps = 1e-12 * lock.DIVIDE / PERIOD           # VCO cycles in a picosecond
     at_ref = np.interp(waves["time"], waves["ref_edges"], np.arange(waves["ref_edges"].size))
-    # the VCO phase puts an edge 0.2 ps ahead of the window's first ref edge, moving later
-    cycles = lock.DIVIDE * at_ref + 0.2e-12 * lock.DIVIDE / PERIOD - drift * (at_ref - (waves["ref_edges"].size - 21))
+    first = waves["ref_edges"].size - 21            # the window's first ref edge
+    # an edge 0.2 ps ahead of that ref edge, moving 0.02 ps later each reference cycle
+    cycles = lock.DIVIDE * at_ref + 0.2 * per_ps - 0.02 * per_ps * (at_ref - first)
     waves["phase"] = cycles / lock.DIVIDE + lock.FB_PHASE
     result = lock.judge_phase(waves, kvco_sign=-1)
     assert result.counts_min == result.counts_max == 24

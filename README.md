@@ -42,9 +42,9 @@ named bench at each corner on the cells committed here, which CI's run of commit
 | figure | typical | slow | fast | limit | run |
 |---|---|---|---|---|---|
 | locked by the lock rule (1 = locked) | 1 | 1 | 1 | 1 | `loop` |
-| static phase error, mean of the last 20 cycles (ps) | 0.72 | 9.40, settling run | 8.53, settling run | at most 40 (stretch) | `loop` |
-| phase-error span, last 20 cycles (ps) | 0.14 | 0.56, settling run | 0.42, settling run | at most 10 (lock rule) | `loop` |
-| vtune span, last 20 cycles (mV) | 0.004 | 0.061, settling run | 0.021, settling run | under 2 (lock rule) | `loop` |
+| static phase error, mean of the last 20 cycles (ps) | 0.72 | 9.40, settling run (part model) | 8.53, settling run (part model) | at most 40 (stretch) | `loop` |
+| phase-error span, last 20 cycles (ps) | 0.14 | 0.56, settling run (part model) | 0.42, settling run (part model) | at most 10 (lock rule) | `loop` |
+| vtune span, last 20 cycles (mV) | 0.004 | 0.061, settling run (part model) | 0.021, settling run (part model) | under 2 (lock rule) | `loop` |
 | VCO counts and sign of the correction, ten cycles on transistors started in lock | | 24 in each, right sign | 24 in each, right sign | 24, right sign | `loop` |
 | supply power in the loop (mW) | 34.1 | 28.0, ten cycles | 39.9, ten cycles | at most 40 at typical | `loop` |
 | lowest frequency in the window, all bands (GHz) | 5.487 | 5.326 | 5.660 | at most 5.85 | `tune` |
