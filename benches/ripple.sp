@@ -94,7 +94,9 @@ xcmpload cmpl cmp_out vbench 0 sg13g2_inv_1
 ik1i xdut.n1i xdut.p1i pwl(0 {kick} 1p 0)
 ik1q xdut.n1q xdut.p1q pwl(0 {kick} 1p 0)
 * The detector's flip-flops have three stable states with ref and fb still; both start cleared.
-.ic v(xdut.xpfd.xfu.net5)=0 v(xdut.xpfd.xfd.net5)=0
+* vtune and the filter start near vref, because the operating point at typical does not converge
+* from the parked follower alone.
+.ic v(xdut.xpfd.xfu.net5)=0 v(xdut.xpfd.xfd.net5)=0 v(xdut.vtune)=0.6 v(xdut.xlf.zero)=0.6
 
 .options method=trap
 .save v(i_p) v(ref) v(fb) v(xdut.vtune) v(vdd)
