@@ -10,6 +10,13 @@ Kisqua closed loop on transistors with 20 mV pp at 10 MHz on vdd: jitter at the 
 .param band = {vdd < 1.17 ? band_slow : (vdd > 1.23 ? band_fast : band_typ)}
 .param trim = 32
 .param kick = 9m
+* The loop bench's lock voltages at each corner (schematic). C1 starts there, because from anywhere
+* else it settles through R C1 for microseconds with a phase error of tens of ps.
+.param vt_typ=0.629 vt_slow=0.561 vt_fast=0.643
+.param vt0 = {vdd < 1.17 ? vt_slow : (vdd > 1.23 ? vt_fast : vt_typ)}
+.param tref = 1
+.param trel = 1
+.param tedge = 30p
 
 * SUPPLIES
 * The ripple, 10 mV amplitude at 10 MHz (20 mV pp), is on vdd from time zero through 10 mohm.
@@ -18,9 +25,9 @@ vvdd vsup 0 sin({vdd} 10m 10meg 0 0 0)
 rvdd vsup vdd 10m
 vbench vbench 0 {vdd}
 
-* REFERENCE, 250 MHz with 100 ps edges through 200 ohm into a pad-like driver
-vrefsrc refsrc 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
-rrefsrc refsrc refin 200
+* REFERENCE, 250 MHz through a pad-like driver
+vrefsrc refsrc 0 pulse(0 {vdd} {tref} {tedge} {tedge} {2n - tedge} 4n)
+rrefsrc refsrc refin 50
 xrefbuf ref refin vbench 0 sg13g2_buf_4
 
 * CONTROLS
@@ -60,11 +67,11 @@ rt2 t2s trim2 1k
 rt1 t1s trim1 1k
 rt0 t0s trim0 1k
 ren vdd en 1k
-rrst vdd div_rst_n 1k
-* cal_hold parks vtune at vref until 20 ns, then releases the loop
-vhold hold 0 pwl(0 1 20n 1 20.1n 0)
-bhold holds 0 v = v(vdd) * v(hold)
-rhold holds cal_hold 1k
+rhold 0 cal_hold 1k
+* divider held in reset until trel
+vrst rsts 0 pulse(0 1 {trel} {tedge} {tedge} 1 2)
+brst rstd 0 v = v(vdd) * v(rsts)
+rrst rstd div_rst_n 1k
 rmon 0 mon_en 1k
 rchop 0 chop 1k
 rcal 0 cal 1k
@@ -94,21 +101,45 @@ xcmpload cmpl cmp_out vbench 0 sg13g2_inv_1
 ik1i xdut.n1i xdut.p1i pwl(0 {kick} 1p 0)
 ik1q xdut.n1q xdut.p1q pwl(0 {kick} 1p 0)
 * The detector's flip-flops have three stable states with ref and fb still; both start cleared.
-* vtune and the filter start near vref, because the operating point at typical does not converge
-* from the parked follower alone.
-.ic v(xdut.xpfd.xfu.net5)=0 v(xdut.xpfd.xfd.net5)=0 v(xdut.vtune)=0.6 v(xdut.xlf.zero)=0.6
+.ic v(xdut.xpfd.xfu.net5)=0 v(xdut.xpfd.xfd.net5)=0 v(xdut.vtune)={vt0} v(xdut.xlf.zero)={vt0}
 
 .options method=trap
-.save v(i_p) v(ref) v(fb) v(xdut.vtune) v(vdd)
+.save v(i_p) v(ref) v(fb) v(xdut.vtune) v(vdd) v(vbench) v(xdut.vclk)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The loop pulls in from vref within 200 ns at every corner; the record is the last two ripple
-* periods. kisqua.ripple checks the lock count and fits the time interval error of i_p.
-tran 3p 420n 220n 3p
+* FIRST FEEDBACK EDGE AND THE REFERENCE DRIVER'S DELAY
+* As in the loop bench, the first reference edge is placed 100 ps ahead of the first fb edge, so the
+* loop starts in phase and at its lock voltage.
+set t_release = 36e-9
+alterparam trel = $t_release
+alterparam tref = 44n
+reset
+tran 3p 45n 0 3p
+let clk_rail = mean(v(xdut.vclk))
+let fb_mid = clk_rail / 2
+let ref_mid = mean(v(vbench)) / 2
+let tedge = 30e-12
+let t_fb = 0
+let t_ref = 0
+meas tran t_fb when v(fb)=$&fb_mid rise=1 td=$t_release
+meas tran t_ref when v(ref)=$&ref_mid rise=1
+if t_fb <= 0 or t_ref <= 0 or t_fb > 44e-9
+  echo "ripple: no fb edge before the reference edge, or no ref edge, in the start run"
+  quit 1
+end
+let ref_delay = t_ref - 44e-9 - tedge / 2
+let t_start = t_fb - 100e-12 - ref_delay - tedge / 2
+
+* CLOSED LOOP
+* The record is the last two ripple periods of 400 ns. kisqua.ripple checks the lock count and fits
+* the time interval error of i_p.
+alterparam tref = $&t_start
+reset
+tran 3p 400n 200n 3p
 wrdata ripple.txt v(i_p) v(ref) v(fb) v(xdut.vtune) v(vdd)
 .endc
 .end
