@@ -1,28 +1,26 @@
-Kisqua model fit: oscillator gain, vtune capacitance, pushing and the clock path's supply slope at lock
+Kisqua model fit: oscillator gain and vtune capacitance at lock
 * kisqua.model writes model.inc (corner header, cells, band and lock voltage) into the run folder.
 .include model.inc
 .include $ROOT/spice/transformer.spice
 .include $ROOT/spice/qvco.spice
 
-* dvt moves vtune from the lock voltage, slope ramps it from 2 ns, and vsup is the supply of
-* everything on this deck, bias included.
-.param vsup={vdd} dvt=0 slope=0 trim=32 kick=9m release=0
-.csparam vnom={vdd}
+* dvt moves vtune from the lock voltage, and slope ramps it from 2 ns.
+.param dvt=0 slope=0 trim=32 kick=9m
 
 * SUPPLY
-vdd vdd 0 {vsup}
+vdd vdd 0 {vdd}
 
 * TUNING VOLTAGE
 * Straight from a vss-referenced source, whose current gives the tank core's capacitance on vtune.
 vvt vtune 0 pwl(0 {vlock + dvt} 2n {vlock + dvt} 6n {vlock + dvt + 4n * slope})
 
 * CODES
-* Logic on vdd drives them through 1 kohm, so their levels follow the supply.
-vb4 bs4 0 {vsup * (floor(band / 16) - 2 * floor(band / 32))}
-vb3 bs3 0 {vsup * (floor(band / 8) - 2 * floor(band / 16))}
-vb2 bs2 0 {vsup * (floor(band / 4) - 2 * floor(band / 8))}
-vb1 bs1 0 {vsup * (floor(band / 2) - 2 * floor(band / 4))}
-vb0 bs0 0 {vsup * (band - 2 * floor(band / 2))}
+* Logic on vdd drives them through 1 kohm.
+vb4 bs4 0 {vdd * (floor(band / 16) - 2 * floor(band / 32))}
+vb3 bs3 0 {vdd * (floor(band / 8) - 2 * floor(band / 16))}
+vb2 bs2 0 {vdd * (floor(band / 4) - 2 * floor(band / 8))}
+vb1 bs1 0 {vdd * (floor(band / 2) - 2 * floor(band / 4))}
+vb0 bs0 0 {vdd * (band - 2 * floor(band / 2))}
 rb4 bs4 band4 1k
 rb3 bs3 band3 1k
 rb2 bs2 band2 1k
@@ -53,10 +51,8 @@ xcdummyp tapqp 0 cap_cmim w=4.8u l=4.8u m=1
 xcdummyn tapqn 0 cap_cmim w=4.8u l=4.8u m=1
 
 * FEEDBACK DIVIDERS
-* div6_tspc is held in reset in the gain runs and counts in the supply runs, where its input
-* swing follows vdd through the second div2_cml.
-vrst rsts 0 {release * vsup}
-rrst rsts rst_n 1k
+* div6_tspc is held in reset.
+rrst 0 rst_n 1k
 xdiv1 tapip tapin d3p d3n ib_div1 vdd 0 div2_cml
 xdiv2 d3p d3n d15p d15n ib_div2 vdd 0 div2_cml
 xdiv6 d15p d15n fb rst_n vclk 0 div6_tspc
@@ -76,7 +72,7 @@ ik1i n1i p1i pwl(0 {kick} 1p 0)
 ik1q n1q p1q pwl(0 {kick} 1p 0)
 
 .options method=trap reltol=1e-3
-.save v(p1i) v(n1i) v(vtune) i(vvt) v(i_p) v(tapip) v(tapin) v(d15p) v(d15n) v(vdd) v(fb) v(vclk)
+.save v(p1i) v(n1i) v(vtune) i(vvt)
 
 .control
 set num_threads=1
@@ -85,51 +81,22 @@ set wr_vecnames
 
 * RUNS
 * 1 and 2 sit about 20 mV either side of the lock voltage, the second on a 10 mV/ns ramp for
-* the capacitance. 3 and 4 step the supply 30 mV down and up at the lock voltage. They run
-* 22 ns, because the clock drivers' AC-coupled bias (1.4 pF and 10 kohm) is still settling at
-* 5 ns, and at the slow corner the lane's duty cycle then moves by 5 % between the two steps.
-* Their last 14 ns hold three fb edges.
-foreach run 1 2 3 4
-  let dv = 0
+* the capacitance.
+foreach run 1 2
+  let dv = -0.02
   let sl = 0
-  let vs = vnom
-  if $run = 1
-    let dv = -0.02
-  end
   if $run = 2
     let dv = 0.0025
     let sl = 1e7
   end
-  if $run = 3
-    let vs = vnom - 0.03
-  end
-  if $run = 4
-    let vs = vnom + 0.03
-  end
   alterparam dvt = $&dv
   alterparam slope = $&sl
-  alterparam vsup = $&vs
-  if $run < 3
-    alterparam release = 0
-  else
-    alterparam release = 1
-  end
   reset
-  if $run < 3
-    tran 3.333p 5n 0 3.333p
-  else
-    tran 3.333p 22n 0 3.333p
-  end
+  tran 3.333p 5n 0 3.333p
   let vco = v(p1i) - v(n1i)
-  let tap = v(tapip) - v(tapin)
-  let d15 = v(d15p) - v(d15n)
   let ivt = i(vvt)
   let vt = v(vtune)
-  let ip = v(i_p)
-  let supply = v(vdd)
-  let fb = v(fb)
-  let clk = v(vclk)
-  wrdata model_vco_{$run}.txt vco ip tap d15 vt ivt supply fb clk
+  wrdata model_vco_{$run}.txt vco vt ivt
   destroy all
 end
 .endc

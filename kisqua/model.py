@@ -26,11 +26,12 @@ F_OUT = N * F_REF
 ICP = 200e-6
 RIPPLE_HZ = 10e6
 RIPPLE_PP_V = 0.02
+CHAIN_START = 60e-9           # vclk is still settling from the ring's start before this
+PUMP_START = 40e-9
 
 VCO_WINDOW = (2.5e-9, 5e-9)
-SUPPLY_WINDOW = (12.5e-9, 15e-9)
-FB_WINDOW = (8e-9, 22e-9)     # three fb edges of the supply runs
-VCO_SUPPLY_STEP_V = 0.03
+CHAIN_WINDOW = (CHAIN_START, CHAIN_START + 1 / RIPPLE_HZ)
+PUMP_RIPPLE_WINDOW = (PUMP_START, PUMP_START + 1 / RIPPLE_HZ)
 PUMP_TARGETS_PS = (-20.0, -10.0, 10.0, 20.0)
 VCLK_STEP_V = 0.015
 DIV6_INPUT_PERIOD = 4 / (N * F_REF)  # 1.5 GHz, after both div2_cml
@@ -158,6 +159,63 @@ def lag_change(low, high, spacing):
     return change - spacing if change > spacing / 2 else change
 
 
+# RIPPLE TONES
+# A tone is the complex amplitude X of a record's part Re(X exp(j w t)) at the ripple frequency,
+# fitted with a constant and a line over about one ripple period or more.
+
+def tone(time, value, ripple_hz=RIPPLE_HZ):
+    """The ripple-frequency tone of samples, fitted with a constant and a line."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 8:
+        raise ModelError("a tone needs eight or more samples, one value to each time")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ModelError("a tone's samples must be finite numbers")
+    if (time[-1] - time[0]) * ripple_hz < 0.95:
+        raise ModelError("the samples span under one ripple period")
+    angle = 2 * math.pi * ripple_hz * time
+    matrix = np.column_stack([np.ones_like(time), time - time[0], np.cos(angle), np.sin(angle)])
+    weights, *_ = np.linalg.lstsq(matrix, value, rcond=None)
+    return complex(weights[2], -weights[3])
+
+
+def window_means(time, value, start, stop, window):
+    """Means of value over consecutive windows from start, as many as fit before stop, and their centres."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    count = int(round((stop - start) / window, 6))
+    if count < 8:
+        raise ModelError("fewer than eight windows between start and stop")
+    bounds = start + window * np.arange(count + 1)
+    if time.size < 2 or bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise ModelError(f"the record does not cover {start:.4g} to {bounds[-1]:.4g} s")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    return np.diff(np.interp(bounds, time, integral)) / window, bounds[:-1] + window / 2
+
+
+def mean_tone(time, value, start, stop, window, ripple_hz=RIPPLE_HZ):
+    """The tone of a record's window means, with the averaging's sinc taken out.
+
+    Means over windows keep every charge of a pulsed current, which samples would miss.
+    """
+    means, centres = window_means(time, value, start, stop, window)
+    x = math.pi * ripple_hz * window
+    return tone(centres, means, ripple_hz) / (math.sin(x) / x)
+
+
+def edge_tone(edges, start, stop, ripple_hz=RIPPLE_HZ):
+    """The tone of an edge train's timing against a grid of its own mean period, in seconds."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 8:
+        raise ModelError(f"{edges.size} edges between {start:.4g} and {stop:.4g} s, at least 8 needed")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    cycles = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(cycles) != 1):
+        raise ModelError("the edges do not come once a period")
+    return tone(edges, edges - edges[0] - cycles * period, ripple_hz)
+
+
 # FITS
 
 def filter_admittance(frequency, r, c1, c2):
@@ -268,23 +326,24 @@ def value_at(frequency, response, target):
     return complex(response[index])
 
 
-def ripple_terms(push_hz_per_v, error_transfer, closed_loop, vclk_transfer, slopes):
+def ripple_terms(error_transfer, closed_loop, vclk_transfer, paths):
     """Output timing per volt of vdd at the ripple frequency, as complex amplitudes in s/V.
 
-    slopes holds the delay slopes in s/V: out (tank to the lane output's edge, on vdd), fb_vdd
-    (tank to the edge that div6_tspc counts: the buffer's tap and both div2_cml, on vdd), div6_vdd
-    (div6_tspc's own delay on vdd at a fixed vclk, through its input swing), div6 (on vclk) and pfd
-    (the move of the lock point in phase error, fb less ref, with vclk).
+    paths holds the tones per volt of vdd: push (the free-running tank's timing against an ideal
+    grid), out (tank to the lane output's edge), tap (tank to the divider tap), cml (tap to the
+    edge that div6_tspc counts), div6 (that edge to fb, with vclk from vreg on the same supply) and
+    pump (the pump's current into vtune divided by the detector-pump gain in A per second of phase
+    error). pfd is the move of the lock point in phase error (fb less ref) per volt of vclk, which
+    sees vdd through vclk_transfer.
     """
-    omega = 2 * math.pi * RIPPLE_HZ
-    free_running = -push_hz_per_v / (1j * omega * F_OUT)
     return {
-        "push": error_transfer * free_running,
-        "buf": slopes["out"],
-        "fb_vdd": -closed_loop * slopes["fb_vdd"],
-        "div6_vdd": -closed_loop * slopes["div6_vdd"],
-        "div6": -closed_loop * vclk_transfer * slopes["div6"],
-        "pfd": closed_loop * vclk_transfer * slopes["pfd"],
+        "push": error_transfer * paths["push"],
+        "buf": paths["out"],
+        "tap": -closed_loop * paths["tap"],
+        "cml": -closed_loop * paths["cml"],
+        "div6_delay": -closed_loop * paths["div6"],
+        "pump": closed_loop * paths["pump"],
+        "pfd": closed_loop * vclk_transfer * paths["pfd"],
     }
 
 
@@ -346,66 +405,25 @@ def measure_filter(runner, vlock):
     return r, c1, c2, misfit
 
 
-VCO_LAGS = ("out_rise", "out_fall", "tap", "cml")
-
-
-def vco_run(runner, run, window):
-    """Frequency, vtune, its current and the supply over the counted cycles, and the lags of the
-    lane output's two edges, the divider tap and the second divider's output.
-
-    Every lag is taken from the tank's rising crossings modulo the tank's period, so each edge
-    keeps its own lag when the lane output's duty cycle is off 50 %. The divider path is the
-    rising tap crossing to the rising output of the second div2_cml, the edge div6_tspc counts.
-    """
-    names = ("time", "vco", "ip", "tap", "d15", "vt", "ivt", "supply", "fb", "clk")
-    data = runner.table(f"model_vco_{run}.txt", names)
+def vco_run(runner, run):
+    """Frequency, vtune, its current and vtune's ramp over the counted cycles of a gain run."""
+    data = runner.table(f"model_vco_{run}.txt", ("time", "vco", "vt", "ivt"))
     time = data["time"]
-    frequency, first, last = rising_frequency(time, data["vco"], *window)
+    frequency, first, last = rising_frequency(time, data["vco"], *VCO_WINDOW)
     if not 1e9 < frequency < 20e9:
         raise ModelError(f"model_vco run {run}: {frequency:.4g} Hz is not a running oscillator")
-    supply = window_mean(time, data["supply"], first, last)
     inside = (time >= first) & (time <= last)
-
-    def edges(name, level, edge):
-        times = crossings(time, data[name], level, edge)
-        return times[(times >= first) & (times <= last)]
-
-    period = 1 / frequency
-    tank = edges("vco", 0.0, "rise")
-    tap = edges("tap", 0.0, "rise")
-    lags = {
-        "out_rise": lag(tank, edges("ip", supply / 2, "rise"), period),
-        "out_fall": lag(tank, edges("ip", supply / 2, "fall"), period),
-        "tap": lag(tank, tap, period),
-        "cml": lag(tap, edges("d15", 0.0, "rise"), period),
-    }
-    vclk = None
-    if run >= 3:
-        # div6_tspc counts here: its lag behind the rising d15 edges, on the d15 grid
-        vclk = window_mean(time, data["clk"], *FB_WINDOW)
-        inputs = crossings(time, data["d15"], 0.0, "rise")
-        outputs = crossings(time, data["fb"], vclk / 2, "rise")
-        inputs = inputs[(inputs >= FB_WINDOW[0]) & (inputs <= FB_WINDOW[1])]
-        outputs = outputs[(outputs >= FB_WINDOW[0]) & (outputs <= FB_WINDOW[1])]
-        if outputs.size < 2:
-            raise ModelError(f"model_vco run {run}: div6_tspc gave {outputs.size} fb edges, at least 2 needed")
-        lags["div6_in"] = lag(inputs, outputs, 4 * period)
     return {
         "frequency": frequency,
         "vtune": window_mean(time, data["vt"], first, last),
         "current": window_mean(time, data["ivt"], first, last),
-        "supply": supply,
         "ramp": np.polyfit(time[inside], data["vt"][inside], 1)[0],
-        "duty": window_mean(time, (data["ip"] > supply / 2).astype(float), first, last),
-        "period": period,
-        "lags": lags,
-        "vclk": vclk,
     }
 
 
 def measure_vco(runner, band, vlock):
     runner.run("model_vco", params={"band": band, "vlock": vlock})
-    runs = {run: vco_run(runner, run, VCO_WINDOW if run < 3 else SUPPLY_WINDOW) for run in (1, 2, 3, 4)}
+    runs = {run: vco_run(runner, run) for run in (1, 2)}
     span = runs[2]["vtune"] - runs[1]["vtune"]
     if abs(span) < 0.01:
         raise ModelError("the two gain runs are less than 10 mV apart in vtune")
@@ -415,22 +433,64 @@ def measure_vco(runner, band, vlock):
     capacitance = -(runs[2]["current"] - runs[1]["current"]) / runs[2]["ramp"]
     if not 0.05e-12 < capacitance < 5e-12:
         raise ModelError(f"{capacitance:.3g} F on vtune is not a tank's capacitance")
-    step = runs[4]["supply"] - runs[3]["supply"]
-    if abs(step - 2 * VCO_SUPPLY_STEP_V) > 0.005:
-        raise ModelError(f"the supply runs are {step:.4f} V apart, not {2 * VCO_SUPPLY_STEP_V} V")
-    period = runs[3]["period"]
-    slopes = {name: lag_change(runs[3]["lags"][name], runs[4]["lags"][name], period) / step for name in VCO_LAGS}
-    slopes["div6_in"] = lag_change(runs[3]["lags"]["div6_in"], runs[4]["lags"]["div6_in"], 4 * period) / step
-    vclk_line = (runs[4]["vclk"] - runs[3]["vclk"]) / step
     return {
         "kvco": kvco,
         "frequency": 0.5 * (runs[1]["frequency"] + runs[2]["frequency"]),
         "c_tank": capacitance,
-        "push": (runs[4]["frequency"] - runs[3]["frequency"]) / step,
-        "slopes": slopes,
-        "vclk_line": vclk_line,
-        "duty": 0.5 * (runs[3]["duty"] + runs[4]["duty"]),
     }
+
+
+CHAIN_COLUMNS = ("time", "vco", "ip", "tap", "d15", "supply", "fb", "clk")
+
+
+def supply_tone(time, supply, start, stop):
+    """The supply's mean and tone over a window; the tone must be a ripple of 1 mV or more."""
+    mean = window_mean(time, supply, start, stop)
+    ripple = mean_tone(time, supply, start, stop, 1 / (50 * RIPPLE_HZ))
+    if abs(ripple) < 1e-3:
+        raise ModelError(f"the supply ripples by {2e3 * abs(ripple):.3g} mV pp, so there is no ripple to measure")
+    return mean, ripple
+
+
+def chain_tones(data, start, stop):
+    """Tones per volt of the supply's tone for each path of the open clock chain.
+
+    Each path is the later edge train's tone less the earlier one's: the tank's rising crossings,
+    i_p's rising and falling crossings at half the mean supply, the tap's and d15's rising zero
+    crossings and fb's rising crossings at half the mean vclk.
+    """
+    time = data["time"]
+    supply, ripple = supply_tone(time, data["supply"], start, stop)
+    vclk = window_mean(time, data["clk"], start, stop)
+
+    def train(name, level, edge="rise"):
+        return edge_tone(crossings(time, data[name], level, edge), start, stop)
+
+    tank = train("vco", 0.0)
+    rise = train("ip", supply / 2)
+    fall = train("ip", supply / 2, "fall")
+    tap = train("tap", 0.0)
+    d15 = train("d15", 0.0)
+    fb = train("fb", vclk / 2)
+    paths = {
+        "push": tank,
+        "out_rise": rise - tank,
+        "out_fall": fall - tank,
+        "tap": tap - tank,
+        "cml": d15 - tap,
+        "div6": fb - d15,
+        "vclk": mean_tone(time, data["clk"], start, stop, 1 / (50 * RIPPLE_HZ)),
+    }
+    tones = {name: value / ripple for name, value in paths.items()}
+    tones["duty"] = window_mean(time, (data["ip"] > supply / 2).astype(float), start, stop)
+    tones["ripple_pp_v"] = 2 * abs(ripple)
+    return tones
+
+
+def measure_chain(runner, band, vlock):
+    runner.run("model_ripple", params={"band": band, "vlock": vlock},
+               csparams={"tstart": CHAIN_WINDOW[0] - 1e-9, "tstop": CHAIN_WINDOW[1] + 0.5e-9})
+    return chain_tones(runner.table("model_ripple.txt", CHAIN_COLUMNS), *CHAIN_WINDOW)
 
 
 PUMP_COLUMNS = ("time", "ref", "fb", "iq", "rail", "iclk", "d15")
@@ -549,6 +609,52 @@ def measure_pump(runner, vlock, c_tank, vdd):
     }
 
 
+PUMP_RIPPLE_COLUMNS = ("time", "ref", "fb", "iq", "supply", "rail")
+
+
+def pump_skew(data, vdd, start, stop):
+    """Mean of fb less ref at the detector's inputs over the reference edges between start and stop."""
+    time = data["time"]
+    rail = window_mean(time, data["rail"], time[0], time[-1])
+    refs = crossings(time, data["ref"], vdd / 2, "rise")
+    refs = refs[(refs >= start) & (refs <= stop)]
+    fbs = crossings(time, data["fb"], rail / 2, "rise")
+    if refs.size < 2 or fbs.size < 2:
+        raise ModelError(f"{refs.size} reference and {fbs.size} fb edges, at least two of each needed")
+    nearest = fbs[np.argmin(np.abs(fbs[None, :] - refs[:, None]), axis=1)]
+    skews = nearest - refs
+    if np.any(np.abs(skews) > 0.5e-9):
+        raise ModelError("a reference edge has no fb edge within 0.5 ns")
+    return float(np.mean(skews))
+
+
+def pump_tones(data, vdd, start, stop, icp_eff):
+    """The current into vtune per volt of the supply's tone (A/V), its mean, and fb less ref."""
+    time = data["time"]
+    _, ripple = supply_tone(time, data["supply"], start, stop)
+    current = mean_tone(time, data["iq"], start, stop, 1 / F_REF) / ripple
+    mean = window_means(time, data["iq"], start, stop, 1 / F_REF)[0].mean()
+    return {"current": current, "static": mean / (icp_eff * F_REF), "skew": pump_skew(data, vdd, start, stop)}
+
+
+def measure_pump_ripple(runner, vlock, vdd, offset, icp_eff):
+    """The pump's current into vtune with the ripple on vdd, at the lock point model_pump found.
+
+    A short run with a clean supply gives the skew of the two drivers; the ripple run then puts fb
+    the lock point's phase error behind the reference.
+    """
+    params = {"vlock": vlock, "ripple": 0.0, "skew": 0.0}
+    runner.run("model_pump_ripple", params=params, csparams={"tstop": 13.5e-9}, tag="model_pump_ripple_stage0")
+    found = runner.table("model_pump_ripple.txt", PUMP_RIPPLE_COLUMNS)
+    skew = offset - pump_skew(found, vdd, 5e-9, 13.5e-9)
+    runner.run("model_pump_ripple", params=dict(params, ripple=RIPPLE_PP_V / 2, skew=skew),
+               csparams={"tstop": PUMP_RIPPLE_WINDOW[1] + 0.5e-9}, tag="model_pump_ripple_stage1")
+    tones = pump_tones(runner.table("model_pump_ripple.txt", PUMP_RIPPLE_COLUMNS), vdd, *PUMP_RIPPLE_WINDOW, icp_eff)
+    if abs(tones["skew"] - offset) > 2e-12:
+        raise ModelError(f"fb less ref is {tones['skew'] * 1e12:.2f} ps in the ripple run, not the lock point's {offset * 1e12:.2f} ps")
+    return tones
+
+
 def measure_vreg(runner, iclk_run):
     runner.run("model_vreg", csparams={"iclk_run": iclk_run})
     data = runner.table("model_vreg.txt", ("frequency", "hre", "him", "vop", "rload_ohm"))
@@ -584,6 +690,8 @@ def main():
         vco = measure_vco(runner, band, vlock)
         pump = measure_pump(runner, vlock, vco["c_tank"], vdd)
         vclk_transfer, vclk_op = measure_vreg(runner, pump["iclk_run"])
+        chain = measure_chain(runner, band, vlock)
+        injection = measure_pump_ripple(runner, vlock, vdd, pump["offset"], pump["icp_eff"])
 
         c2 = c2_filter + vco["c_tank"] + pump["c_pump"] + wire
         kpd = pump["icp_eff"] / (2 * math.pi)
@@ -593,15 +701,11 @@ def main():
         closed_10 = value_at(frequency, closed, RIPPLE_HZ)
         error_10 = value_at(frequency, error, RIPPLE_HZ)
 
-        common = {
-            "fb_vdd": vco["slopes"]["tap"] + vco["slopes"]["cml"],
-            # the supply runs move vclk by its DC line, which the div6 term already carries
-            "div6_vdd": vco["slopes"]["div6_in"] - vco["vclk_line"] * pump["div6"],
-            "div6": pump["div6"],
-            "pfd": pump["pfd"],
-        }
-        terms = {edge: ripple_terms(vco["push"], error_10, closed_10, vclk_transfer,
-                                    dict(common, out=vco["slopes"][f"out_{edge}"]))
+        # a current into vtune acts as a phase error of current / (icp_eff / T_ref)
+        common = {name: chain[name] for name in ("push", "tap", "cml", "div6")}
+        common["pump"] = injection["current"] / (pump["icp_eff"] * F_REF)
+        common["pfd"] = pump["pfd"]
+        terms = {edge: ripple_terms(error_10, closed_10, vclk_transfer, dict(common, out=chain[f"out_{edge}"]))
                  for edge in ("rise", "fall")}
         totals = {edge: sum(values.values()) for edge, values in terms.items()}
         worst = max(totals, key=lambda edge: abs(totals[edge]))
@@ -637,24 +741,29 @@ def main():
         ("closed_loop_10mhz_deg", math.degrees(cmath.phase(closed_10))),
         ("error_transfer_10mhz_db", 20 * math.log10(abs(error_10))),
         ("error_transfer_10mhz_deg", math.degrees(cmath.phase(error_10))),
-        ("pushing_mhz_per_v", vco["push"] / 1e6),
         ("vdd_to_vclk_10mhz_db", 20 * math.log10(abs(vclk_transfer))),
         ("vdd_to_vclk_10mhz_deg", math.degrees(cmath.phase(vclk_transfer))),
         ("vclk_rest_v", vclk_op),
         ("iclk_running_ma", pump["iclk_run"] * 1e3),
-        ("duty_i_p_pct", vco["duty"] * 100),
-        ("delay_out_rise_ps_per_v", vco["slopes"]["out_rise"] * 1e12),
-        ("delay_out_fall_ps_per_v", vco["slopes"]["out_fall"] * 1e12),
-        ("delay_tap_ps_per_v", vco["slopes"]["tap"] * 1e12),
-        ("delay_cml_ps_per_v", vco["slopes"]["cml"] * 1e12),
         ("delay_div6_ps_per_v", pump["div6"] * 1e12),
-        ("delay_div6_on_vdd_ps_per_v", vco["slopes"]["div6_in"] * 1e12),
-        ("vclk_line_mv_per_v", vco["vclk_line"] * 1e3),
         ("pfd_lock_point_ps_per_v", pump["pfd"] * 1e12),
+        ("ripple_supply_pp_mv", chain["ripple_pp_v"] * 1e3),
+        ("duty_i_p_pct", chain["duty"] * 100),
+        ("vdd_to_vclk_chain_10mhz_db", 20 * math.log10(abs(chain["vclk"]))),
     ]
+    # 10 MHz tones per volt of vdd, with their phase against vdd
+    pushing = -2j * math.pi * RIPPLE_HZ * F_OUT * chain["push"]
+    tones = [("pushing_10mhz", "mhz", pushing / 1e6)]
+    tones += [(f"delay_10mhz_{name}", "ps", chain[name] * 1e12) for name in ("out_rise", "out_fall", "tap", "cml", "div6")]
+    tones.append(("pump_current_10mhz", "ua", injection["current"] * 1e6))
+    for name, unit, value in tones:
+        figures += [(f"{name}_{unit}_per_v", abs(value)), (f"{name}_deg", math.degrees(cmath.phase(value)))]
+    figures.append(("pump_ripple_static_error_ps", injection["static"] * 1e12))
     for edge in ("rise", "fall"):
         figures.append((f"ripple_buf_{edge}_ps", peak_to_peak_ps(terms[edge]["buf"])))
-    figures += [(f"ripple_{name}_ps", peak_to_peak_ps(terms[worst][name])) for name in ("push", "fb_vdd", "div6_vdd", "div6", "pfd")]
+    figures += [(f"ripple_{name}_ps", peak_to_peak_ps(terms[worst][name]))
+                for name in ("push", "tap", "cml", "div6_delay", "pump", "pfd")]
+    figures.append(("ripple_fb_vdd_ps", peak_to_peak_ps(terms[worst]["tap"] + terms[worst]["cml"])))
     for edge in ("rise", "fall"):
         figures.append((f"ripple_jitter_{edge}_ps", peak_to_peak_ps(totals[edge])))
     figures.append(("ripple_linear_sum_ps", sum(peak_to_peak_ps(value) for value in terms[worst].values())))

@@ -126,40 +126,169 @@ def test_value_at_needs_the_point():
 
 # RIPPLE
 
-SLOPES = {"out": 0.0, "fb_vdd": 0.0, "div6_vdd": 0.0, "div6": 0.0, "pfd": 0.0}
+PATHS = {"push": 0.0, "out": 0.0, "tap": 0.0, "cml": 0.0, "div6": 0.0, "pump": 0.0, "pfd": 0.0}
+W = 2 * math.pi * 10e6
 
 
 def test_ripple_terms_with_known_phases():
-    terms = model.ripple_terms(0.0, 1.0, 0.25j, -0.1j, dict(SLOPES, out=-70e-12, fb_vdd=40e-12))
+    terms = model.ripple_terms(1.0, 0.25j, -0.1j, dict(PATHS, out=-70e-12, tap=40e-12))
     assert terms["buf"] == pytest.approx(-70e-12)
-    assert terms["fb_vdd"] == pytest.approx(-0.25j * 40e-12)
+    assert terms["tap"] == pytest.approx(-0.25j * 40e-12)
     assert model.peak_to_peak_ps(terms["buf"]) == pytest.approx(1.4)
-    in_phase = model.ripple_terms(0.0, 1.0, 1.0, 1.0, dict(SLOPES, out=50e-12, pfd=50e-12))
-    opposed = model.ripple_terms(0.0, 1.0, 1.0, 1.0, dict(SLOPES, out=50e-12, div6=50e-12))
-    quadrature = model.ripple_terms(0.0, 1.0, 1j, 1.0, dict(SLOPES, out=50e-12, pfd=50e-12))
+    in_phase = model.ripple_terms(1.0, 1.0, 1.0, dict(PATHS, out=50e-12, pfd=50e-12))
+    opposed = model.ripple_terms(1.0, 1.0, 1.0, dict(PATHS, out=50e-12, div6=50e-12))
+    quadrature = model.ripple_terms(1.0, 1j, 1.0, dict(PATHS, out=50e-12, pump=50e-12))
     assert model.peak_to_peak_ps(sum(in_phase.values())) == pytest.approx(2.0)
     assert model.peak_to_peak_ps(sum(opposed.values())) == pytest.approx(0.0, abs=1e-9)
     assert model.peak_to_peak_ps(sum(quadrature.values())) == pytest.approx(math.sqrt(2))
 
 
-def test_pushing_term_is_the_integrated_frequency():
-    # 25 MHz/V at 10 MHz: the free-running timing lags the supply by a quarter period
-    terms = model.ripple_terms(25e6, 1.0, 0.0, 0.0, SLOPES)
-    assert model.peak_to_peak_ps(terms["push"]) == pytest.approx(25e6 / (2 * math.pi * 10e6 * 6e9) * 0.02 * 1e12)
-    assert cmath.phase(terms["push"]) == pytest.approx(math.pi / 2)
-    scaled = model.ripple_terms(25e6, 1.09j, 0.0, 0.0, SLOPES)
-    assert scaled["push"] == pytest.approx(1.09j * terms["push"])
+def test_pushing_goes_through_the_error_transfer():
+    terms = model.ripple_terms(1.09j, 0.3, 1.0, dict(PATHS, push=20e-12))
+    assert terms["push"] == pytest.approx(1.09j * 20e-12)
 
 
-def test_fb_delay_and_lock_point_pull_opposite_ways():
-    delay = model.ripple_terms(0.0, 1.0, 0.3, 1.0, dict(SLOPES, div6=100e-12))
-    lock_point = model.ripple_terms(0.0, 1.0, 0.3, 1.0, dict(SLOPES, pfd=100e-12))
-    on_vdd = model.ripple_terms(0.0, 1.0, 0.3, 0.1, dict(SLOPES, fb_vdd=100e-12))
-    swing = model.ripple_terms(0.0, 1.0, 0.3, 0.1, dict(SLOPES, div6_vdd=100e-12))
-    assert delay["div6"] == pytest.approx(-30e-12)
-    assert lock_point["pfd"] == pytest.approx(30e-12)
-    assert on_vdd["fb_vdd"] == pytest.approx(-30e-12)
-    assert swing["div6_vdd"] == pytest.approx(-30e-12)
+def test_fb_delays_and_injections_pull_opposite_ways():
+    for name in ("tap", "cml", "div6"):
+        key = "div6_delay" if name == "div6" else name
+        assert model.ripple_terms(1.0, 0.3, 1.0, dict(PATHS, **{name: 100e-12}))[key] == pytest.approx(-30e-12)
+    assert model.ripple_terms(1.0, 0.3, 1.0, dict(PATHS, pump=100e-12))["pump"] == pytest.approx(30e-12)
+    assert model.ripple_terms(1.0, 0.3, 0.1, dict(PATHS, pfd=100e-12))["pfd"] == pytest.approx(3e-12)
+
+
+def test_tone_of_a_sine_and_a_cosine_with_a_line():
+    time = np.linspace(60e-9, 160e-9, 400)
+    value = 3 + 2e7 * time + 0.5 * np.sin(W * time) + 0.2 * np.cos(W * time)
+    assert model.tone(time, value) == pytest.approx(0.2 - 0.5j, abs=1e-6)
+    doubled = model.tone(time, 3 + 1.0 * np.sin(W * time))
+    assert abs(doubled) == pytest.approx(2 * abs(model.tone(time, 3 + 0.5 * np.sin(W * time))))
+    late = model.tone(time, np.sin(W * (time - 10e-9)))
+    assert cmath.phase(late / model.tone(time, np.sin(W * time))) == pytest.approx(-W * 10e-9)
+
+
+def test_tone_refuses_short_and_garbled_records():
+    time = np.linspace(0, 50e-9, 200)
+    with pytest.raises(model.ModelError):
+        model.tone(time, np.sin(W * time))
+    time = np.linspace(0, 100e-9, 200)
+    with pytest.raises(model.ModelError):
+        model.tone(time, np.sin(W * time)[:-1])
+    value = np.sin(W * time)
+    value[7] = np.nan
+    with pytest.raises(model.ModelError):
+        model.tone(time, value)
+
+
+def test_mean_tone_keeps_the_charge_of_pulses():
+    # one 20 ps pulse a reference period whose charge follows the ripple
+    time = np.arange(0, 220e-9, 1e-12)
+    current = np.zeros_like(time)
+    charges = []
+    for edge in np.arange(2e-9, 218e-9, 4e-9):
+        charge = 1e-15 * (1 + 0.3 * np.sin(W * edge))
+        inside = (time >= edge) & (time < edge + 20e-12)
+        current[inside] = charge / 20e-12
+        charges.append(charge)
+    found = model.mean_tone(time, current, 100e-9, 200e-9, 4e-9)
+    assert abs(found) == pytest.approx(0.3e-15 / 4e-9, rel=0.01)
+    assert cmath.phase(found) == pytest.approx(-math.pi / 2, abs=0.05)
+    with pytest.raises(model.ModelError):
+        model.mean_tone(time, current, 150e-9, 250e-9, 4e-9)
+
+
+def test_edge_tone_of_a_modulated_train():
+    period = 1 / 6.01e9
+    grid = 3e-9 + np.arange(int(130e-9 / period)) * period
+    edges = grid + 0.4e-12 * np.sin(W * grid) - 0.1e-12 * np.cos(W * grid)
+    found = model.edge_tone(edges, 20e-9, 120e-9)
+    assert found == pytest.approx(-0.1e-12 - 0.4e-12j, abs=2e-15)
+    later = model.edge_tone(grid + 0.8e-12 * np.sin(W * grid), 20e-9, 120e-9)
+    assert abs(later) == pytest.approx(2 * abs(found) * 0.4 / math.hypot(0.4, 0.1), rel=1e-3)
+
+
+def test_edge_tone_refuses_a_missing_edge_and_a_short_train():
+    period = 1 / 6e9
+    grid = np.arange(int(130e-9 / period)) * period
+    with pytest.raises(model.ModelError):
+        model.edge_tone(np.delete(grid, 300), 20e-9, 120e-9)
+    with pytest.raises(model.ModelError):
+        model.edge_tone(grid[:5], 0, 120e-9)
+
+
+def logic(time, frequency, shift):
+    """A clock from 0 to 1 whose edges are sine arcs a tenth of its period long."""
+    return np.clip(0.5 + 1.6 * np.sin(2 * math.pi * frequency * (time - shift)), 0.0, 1.0)
+
+
+def chain_record(delays, supply_pp=0.02):
+    """A clock chain's record: a 6 GHz tank, i_p and the tap, d15 at a quarter and fb at a 24th of its
+    rate, each path's delay moving by its entry in delays (s/V) times vdd's ripple."""
+    step = 2e-12
+    time = np.arange(0, 165e-9, step)
+    ripple = 0.5 * supply_pp * np.sin(W * time)
+    vdd = 1.2 + ripple
+
+    shifted = {"vco": delays.get("vco", 0.0) * ripple}
+    for name, source in (("ip", "vco"), ("tap", "vco"), ("d15", "tap"), ("fb", "d15")):
+        shifted[name] = shifted[source] + delays.get(name, 0.0) * ripple
+    phase = 2 * math.pi * 6e9 * (time - shifted["vco"])
+    data = {"time": time, "supply": vdd, "clk": np.full_like(time, 1.0)}
+    data["vco"] = 0.3 * np.sin(phase)
+    data["ip"] = 1.2 * logic(time, 6e9, shifted["ip"])
+    data["tap"] = 0.3 * np.sin(2 * math.pi * 6e9 * (time - shifted["tap"]))
+    data["d15"] = 0.3 * np.sin(2 * math.pi * 1.5e9 * (time - shifted["d15"]))
+    data["fb"] = logic(time, 250e6, shifted["fb"])
+    return data
+
+
+def test_chain_tones_give_each_path_per_volt():
+    delays = {"vco": 20e-12, "ip": -90e-12, "tap": -60e-12, "d15": 50e-12, "fb": -400e-12}
+    tones = model.chain_tones(chain_record(delays), 50e-9, 150e-9)
+    assert tones["ripple_pp_v"] == pytest.approx(0.02, rel=1e-3)
+    assert tones["push"] == pytest.approx(20e-12, abs=1.5e-12)
+    assert tones["out_rise"] == pytest.approx(-90e-12, abs=1.5e-12)
+    assert tones["out_fall"] == pytest.approx(-90e-12, abs=1.5e-12)
+    assert tones["tap"] == pytest.approx(-60e-12, abs=1.5e-12)
+    assert tones["cml"] == pytest.approx(50e-12, abs=1.5e-12)
+    assert tones["div6"] == pytest.approx(-400e-12, abs=8e-12)
+    assert tones["duty"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_chain_tones_refuse_a_still_supply_and_a_short_record():
+    with pytest.raises(model.ModelError):
+        model.chain_tones(chain_record({}, supply_pp=0.0), 50e-9, 150e-9)
+    with pytest.raises(model.ModelError):
+        model.chain_tones(chain_record({}), 100e-9, 200e-9)
+
+
+def pump_record(skew, injection, static=0.0):
+    """A pump's record at 250 MHz: fb skew behind ref, pulses whose charge carries injection per
+    volt of vdd's ripple, and a static current."""
+    time = np.arange(0, 145e-9, 2e-12)
+    ripple = 0.01 * np.sin(W * time)
+    data = {"time": time, "supply": 1.14 + ripple, "rail": np.full_like(time, 1.0)}
+    data["ref"] = 1.14 * logic(time, 250e6, 2e-9)
+    data["fb"] = logic(time, 250e6, 2e-9 + skew)
+    data["iq"] = static + injection * ripple
+    return data
+
+
+def test_pump_tones_both_signs():
+    source = model.pump_tones(pump_record(1.2e-12, 10e-6), 1.14, 40e-9, 140e-9, 232e-6)
+    sink = model.pump_tones(pump_record(-3e-12, -10e-6, 23.2e-9), 1.14, 40e-9, 140e-9, 232e-6)
+    assert source["current"] == pytest.approx(10e-6, rel=0.01)
+    assert sink["current"] == pytest.approx(-10e-6, rel=0.01)
+    assert source["skew"] == pytest.approx(1.2e-12, abs=0.1e-12)
+    assert sink["skew"] == pytest.approx(-3e-12, abs=0.1e-12)
+    assert source["static"] == pytest.approx(0.0, abs=1e-15)
+    assert sink["static"] == pytest.approx(23.2e-9 / (232e-6 * 250e6), rel=1e-3)
+
+
+def test_pump_tones_refuse_a_missing_fb():
+    data = pump_record(0.0, 10e-6)
+    data["fb"] = np.zeros_like(data["time"])
+    with pytest.raises(model.ModelError):
+        model.pump_tones(data, 1.14, 40e-9, 140e-9, 232e-6)
 
 
 # BLOCK FITS
