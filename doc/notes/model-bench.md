@@ -9,12 +9,18 @@ The band code and the lock voltage come from the `.param` lines of `benches/loop
 | deck | circuit | runs | gives |
 |---|---|---|---|
 | `model_lf` | lf alone at the lock voltage | AC, 1 kHz to 10 GHz | R, C1 and C2 of the filter, fitted to its admittance from 1 kHz to 100 MHz |
-| `model_vco` | QVCO, bias, vreg, both clkbuf with 150 fF on each lane, the Q tap's MIM dummy, both div2_cml and div6_tspc (held in reset) with the macro's wire loads, and vtune straight from a source | two transients of 5 ns read from 2.5 to 5 ns, and two of 15 ns read from 12.5 to 15 ns | Kvco, the tank core's capacitance on vtune, pushing, and the delay slopes on vdd of the lane output (each edge), the divider tap and the two div2_cml |
+| `model_vco` | QVCO, bias, vreg, both clkbuf with 150 fF on each lane, the Q tap's MIM dummy, both div2_cml and div6_tspc (held in reset) with the macro's wire loads, and vtune straight from a source | two transients of 5 ns read from 2.5 to 5 ns | Kvco and the tank core's capacitance on vtune |
+| `model_ripple` | the clock chain of `model_vco` with div6_tspc counting, vtune held at the lock voltage, and 20 mV pp at 10 MHz on vdd from time zero | one transient of 160.5 ns read from 60 to 160 ns | the 10 MHz tones of the tank's timing (pushing) and of each path's delay: tank to i_p (each edge), tank to the divider tap, tap to d15, d15 to fb |
 | `model_pump` | pfd, cp and lf wired as in the macro, fb from div6_tspc on vclk fed by a div2_cml at 25 uA from a 3 GHz sine through 1 kohm, and the reference through sg13g2_buf_4 and 50 ohm | stage 0 has the AC admittance of the idle pump and one 9 ns run, stage 1 six runs of about 6 ns | the pump's output capacitance, the detector-pump gain near lock, div6_tspc's delay slope on vclk, the move of the lock point with vclk, and vclk's running current |
 | `model_vreg` | bias and vreg on vdd, div6_tspc in reset, the pfd with ref and fb low, the pump's first gates, and a resistor on vclk for the rest of the running current from `model_pump` | operating point, AC at 10 MHz | vdd-to-vclk transfer at 10 MHz, magnitude and phase |
+| `model_pump_ripple` | pfd and cp wired as in the macro, ib_cp and vref from the bias block, vtune held at the lock voltage, vclk clean, the reference through sg13g2_buf_4 and fb through sg13g2_buf_2 on vclk | a clean 13.5 ns run for the drivers' skew, then 140.5 ns with 20 mV pp at 10 MHz on vdd and fb at the lock point's phase error, read from 40 to 140 ns | the 10 MHz tone of the pump's current into vtune |
 | `model_loop` | the linear loop below | two AC sweeps, 10 kHz to 1 GHz | closed-loop and error transfers |
 
-In `model_vco` the supply of everything on the deck, bias included, is stepped 30 mV down and up for pushing and the delay slopes, and the band and trim levels follow it as logic on vdd would. The capacitance run ramps vtune at 10 mV/ns, and the extra source current over the ramp gives the tank core's capacitance with the ring running. The supply runs last 15 ns because the clock drivers' AC-coupled bias (1.4 pF and 10 kohm) settles slowly after the ring starts. Read from 2.5 to 5 ns at the slow corner, the I lane's duty cycle was 65.7 % and 60.9 % in the two runs, and the lane's edges moved +8.8 and -141.8 ps/V. Read from 12.5 to 15 ns, the duty cycle was 52.0 % and 52.1 % and both edges moved about -60 ps/V, as clkbuf_char gives at that corner. Every lag is taken from the tank's rising crossings modulo its period, so the lane output's rising and falling edges each keep their own delay when its duty cycle is not 50 %. The divider path is timed from the tank to the rising output of the second div2_cml, the edge that div6_tspc counts.
+In `model_vco` the capacitance run ramps vtune at 10 mV/ns, and the extra source current over the ramp gives the tank core's capacitance with the ring running.
+
+In `model_ripple` everything on the deck, bias and vreg included, sits on the rippling vdd, and the band and trim levels follow it as logic on vdd would. The record starts at 60 ns because vclk is still settling from the ring's start before that. It moved by 8.8 mV from 10 to 60 ns at the slow corner, and div6_tspc's tone read from 20 ns was 25 % below the settled one. Each edge train is timed against a grid of its own mean period, and a least-squares fit of a constant, a line and a sine and cosine at 10 MHz over one ripple period gives its tone. A path's tone is its output train's tone less its input train's, and each is divided by the supply's own tone, fitted in the same way, so the phases are against vdd. Pushing at 10 MHz is the tank's tone times -j w f_out. The i_p edges are taken at half the mean supply, as the ripple bench takes them.
+
+In `model_pump_ripple` the pump's current is averaged over each reference period, from 1 ns before a reference edge to 1 ns before the next, so every pulse's charge is kept, and the tone of those means is corrected for the averaging (0.3 %). fb sits at `pump_lock_offset_ps` behind the reference, where `model_pump` found zero net charge, and the bench stops if the ripple run's fb less ref is more than 2 ps from it. The reference and fb are clean, so only the pump and the bias lines feeding it see the ripple. The tank core's own current into vtune is not measured. With vtune held, the tank core puts a slow current of about 100 nA peak into it for the first few hundred nanoseconds, and its 10 MHz tone over one ripple period came out between 2 and 7 uA/V at the slow and typical corners, depending on where the record started, which is 0.3 to 0.9 ps pp through the loop.
 
 In `model_pump`, div6_tspc's first fb edge after reset comes early. At typical it comes 0.34 ns after the release, and the next one 2.15 ns later. Stage 0 finds the first regular edge and the reference's own delay, and stage 1 meets the early edge with a reference pulse of its own, so the detector is clear before the measured comparison. The measured comparison is placed at about -20, -10, +10 and +20 ps of phase error (fb less ref), and the net charge is integrated over one reference period around it. The vclk runs step vclk by 15 mV each way. Their reference follows div6_tspc's expected move of 1.1 ns/V, so they land within a few picoseconds of zero, where the lock point's move is read against the cubic through the four nominal points.
 
@@ -33,17 +39,19 @@ The ripple is vdd = V cos(wt) with 20 mV pp at 10 MHz. Each term is a complex ou
 
 | term | output timing per volt |
 |---|---|
-| push | E x (-K_push / (j w f_out)), the free-running timing of the pushed frequency through the loop |
-| buf | the lane output edge's delay slope, straight to the output |
-| fb_vdd | -H x (tap slope + div2_cml slope), the divider path on vdd moves fb, and the loop moves the oscillator the other way |
-| div6 | -H x H_v x div6_tspc's delay slope on vclk |
+| push | E x the free-running tank's timing tone |
+| buf | the tone of the lane output edge's delay behind the tank, straight to the output |
+| tap | -H x the tone of the divider tap's delay behind the tank |
+| cml | -H x the tone of d15's delay behind the tap (both div2_cml) |
+| div6_delay | -H x the tone of fb's delay behind d15, with vclk from vreg and d15's swing on the same supply |
+| pump | +H x the tone of the pump's current into vtune / (I_eff f_ref) |
 | pfd | +H x H_v x the lock point's slope on vclk (fb less ref) |
 
-`ripple_jitter_ps` is 20 mV x |sum| for the worse of the lane output's two edges (each edge's sum is printed too), and `ripple_linear_sum_ps` adds the magnitudes of that edge's terms as a bound. The delay and pushing slopes come from supply steps, each run starting from its own supply's operating point, so every AC-coupled bias follows the supply fully. That holds for ripple well below 11 MHz, the corner of the clock drivers' 1.4 pF and 10 kohm, and at 10 MHz those bias nodes follow only in part. The buffer term is therefore the low-frequency response of the drivers, and a clkbuf transient with the 10 MHz ripple itself would settle the difference. Pushing is taken with the bias block live, so the bias's own supply sensitivity is in it. The Q lane is taken to move as the I lane does, because both buffers see the same vdd. The pump's and the bias lines' coupling into vtune, which the plan's budget carries as 0.3 ps, is not modelled.
+A delay in the feedback path moves fb, and the loop moves the oscillator the other way. A current into vtune moves the lock point: the loop settles where the detector and pump take it out again, at a phase error of the current over I_eff f_ref, which is the pump's gain in amperes per second of phase error. `ripple_jitter_ps` is 20 mV x |sum| for the worse of the lane output's two edges (each edge's sum is printed too), and `ripple_linear_sum_ps` adds the magnitudes of that edge's terms as a bound. `ripple_fb_vdd_ps` is the tap and cml terms together. The Q lane is taken to move as the I lane does, because both buffers see the same vdd.
 
 ## Results
 
-Model with parameters from the schematic at each corner, `signoff sim signoff/kisqua.toml model --corner CORNER --out build/signoff/model_CORNER` on commit d08d784.
+Model with parameters from the schematic at each corner, `signoff sim signoff/kisqua.toml model --corner CORNER` on commit 2304674. Tones are magnitudes with their phase against vdd in degrees.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -64,46 +72,58 @@ Model with parameters from the schematic at each corner, `signoff sim signoff/ki
 | closed loop H at 10 MHz (dB) | -9.01 | -7.93 | -9.78 |
 | H at 10 MHz (degrees) | -105.5 | -108.3 | -105.6 |
 | error transfer E at 10 MHz (dB) | 1.19 | 1.50 | 1.07 |
-| pushing, bias live (MHz/V) | 2.39 | -1.88 | 4.51 |
-| vdd to vclk at 10 MHz (dB) | -29.7 | -24.2 | -33.5 |
-| vdd to vclk at 10 MHz (degrees) | 24.3 | 12.8 | 29.0 |
+| E at 10 MHz (degrees) | 17.3 | 18.7 | 16.0 |
+| vdd to vclk at 10 MHz, model_vreg (dB) | -29.7 | -24.2 | -33.5 |
+| vdd to vclk at 10 MHz, model_vreg (degrees) | 24.3 | 12.8 | 29.0 |
+| vdd to vclk at 10 MHz, model_ripple (dB) | -30.5 | -26.1 | -33.6 |
 | vclk running current (mA) | 0.404 | 0.311 | 0.357 |
-| I lane duty cycle, i_p above vdd/2 (%) | 50.4 | 52.0 | 50.6 |
-| lane output rising edge on vdd (ps/V) | -74.3 | -59.7 | -70.9 |
-| lane output falling edge on vdd (ps/V) | -83.1 | -60.9 | -72.7 |
-| tank to divider tap on vdd (ps/V) | -77.9 | -60.7 | -71.4 |
-| both div2_cml on vdd (ps/V) | 0.9 | 57.3 | -4.3 |
-| div6_tspc on vclk (ps/V) | -1241 | -1631 | -550 |
-| lock point on vclk (ps/V) | 396 | 107 | 58 |
-| ripple_push_ps | 0.15 | 0.12 | 0.27 |
-| ripple_buf_rise_ps | 1.49 | 1.19 | 1.42 |
-| ripple_buf_fall_ps | 1.66 | 1.22 | 1.45 |
-| ripple_fb_vdd_ps | 0.55 | 0.03 | 0.49 |
-| ripple_div6_ps | 0.29 | 0.80 | 0.08 |
+| I lane duty cycle, i_p above vdd/2 (%) | 50.2 | 50.7 | 50.0 |
+| div6_tspc on vclk, DC (ps/V) | -1241 | -1631 | -550 |
+| lock point on vclk, DC (ps/V) | 396 | 107 | 58 |
+| pushing at 10 MHz (MHz/V, degrees) | 19.1 at 19 | 10.1 at 153 | 33.3 at 18 |
+| tank to i_p rising edge at 10 MHz (ps/V, degrees) | 100.7 at -175 | 91.5 at -170 | 90.9 at -175 |
+| tank to i_p falling edge at 10 MHz (ps/V, degrees) | 68.9 at -177 | 40.6 at 171 | 65.2 at -176 |
+| tank to divider tap at 10 MHz (ps/V, degrees) | 85.7 at -175 | 68.2 at -175 | 79.7 at -176 |
+| tap to d15, both div2_cml, at 10 MHz (ps/V, degrees) | 8.8 at -100 | 54.7 at -6 | 11.9 at -133 |
+| d15 to fb, div6_tspc, at 10 MHz (ps/V, degrees) | 331.3 at -164 | 427.1 at -170 | 157.7 at -164 |
+| pump current into vtune at 10 MHz (uA/V, degrees) | 12.0 at -166 | 9.5 at 164 | 9.1 at -147 |
+| pump ripple run, mean current as phase error (ps) | 2.9 | -0.2 | -0.2 |
+| ripple_push_ps | 1.16 | 0.64 | 2.00 |
+| ripple_buf_rise_ps | 2.01 | 1.83 | 1.82 |
+| ripple_buf_fall_ps | 1.38 | 0.81 | 1.30 |
+| ripple_tap_ps | 0.61 | 0.55 | 0.52 |
+| ripple_cml_ps | 0.06 | 0.44 | 0.08 |
+| ripple_fb_vdd_ps (tap and cml) | 0.63 | 0.14 | 0.58 |
+| ripple_div6_delay_ps | 2.35 | 3.43 | 1.02 |
+| ripple_pump_ps | 1.43 | 1.31 | 0.94 |
 | ripple_pfd_ps | 0.09 | 0.05 | 0.01 |
-| ripple_jitter_rise_ps | 1.79 | 1.59 | 1.63 |
-| ripple_jitter_fall_ps | 1.95 | 1.61 | 1.67 |
-| ripple_linear_sum_ps (bound) | 2.73 | 2.22 | 2.30 |
-| ripple_jitter_ps, worse edge (limit 4) | 1.95 | 1.61 | 1.67 |
+| ripple_jitter_rise_ps | 2.80 | 3.78 | 3.35 |
+| ripple_jitter_fall_ps | 2.17 | 3.06 | 2.88 |
+| ripple_linear_sum_ps (bound) | 7.72 | 8.24 | 6.38 |
+| ripple_jitter_ps, worse edge (limit 4) | 2.80 | 3.78 | 3.35 |
 
 The loop is 1.5 to 1.9 times wider than the plan's 3 MHz, and above the specification's 2 to 4 MHz stretch window at every corner. Kvco at lock is -189 to -205 MHz/V against the plan's 150 MHz/V design centre, and the detector and pump give 1.16 to 1.26 times the nominal 200 uA near lock. The pump bench, whose fb comes from a copy of div6_tspc's output stage, gave 1.24 to 1.46 times within 20 ps of lock. The note on the loop bandwidth has the cause and the candidates. The peaking stays under 1 dB and the phase margin over 70 degrees.
 
 The lock point's move with vclk is not linear at typical. It moves -10.0 ps for vclk 15 mV down and +1.7 ps for 15 mV up, and a run with reltol=1e-4 gave the same. Its ripple term is under 0.1 ps at every corner.
 
-The ripple jitter is 1.95, 1.61 and 1.67 ps pp at typical, slow and fast, against the specification's 4 ps. The lane output's own delay on vdd carries most of it (1.2 to 1.7 ps pp). The terms through the loop add at other phases, so their linear sum (2.2 to 2.7 ps) is a loose bound. div6_tspc's term is largest at the slow corner (0.80 ps), where vclk keeps only 24 dB of rejection and the counter moves 1.6 ns/V. Pushing contributes under 0.3 ps at every corner.
+The ripple jitter is 2.80, 3.78 and 3.35 ps pp at typical, slow and fast, against the specification's 4 ps. div6_tspc's delay carries the largest term at typical and slow (2.35 and 3.43 ps), and the lane driver's own delay comes next (1.8 to 2.0 ps). The pump's current into vtune gives 0.9 to 1.4 ps, nearly opposite to the rest, so it lowers the total. Pushing at 10 MHz is 4 to 8 times the supply steps' DC figure and gives 2.0 ps at fast. The model is below the transistor loop at lock by 38 % at slow, because the detector and pump's gain at 10 MHz is above I_eff (see the note on the model's ripple jitter).
 
 ## Run time
 
-CPU seconds of each deck's ngspice run (the script's own children), one thread a run, with other runs sharing the machine's eight cores (a load average of about 10):
+CPU seconds of each deck's ngspice run (the script's own children), one thread a run, with other runs sharing the machine's eight cores:
 
 | deck | typical | slow | fast |
 |---|---|---|---|
 | lf | 0.2 | 0.2 | 0.2 |
-| vco | 170.7 | 151.1 | 162.4 |
-| pump stage0 | 17.2 | 13.5 | 15.4 |
-| pump stage1 | 53.1 | 49.4 | 42.8 |
-| vreg | 4.0 | 4.7 | 4.4 |
-| loop | 0.2 | 0.2 | 0.2 |
-| total | 245.5 | 219.0 | 225.4 |
+| vco | 22.5 | 20.5 | 26.0 |
+| pump stage0 | 8.3 | 8.0 | 9.3 |
+| pump stage1 | 33.1 | 29.1 | 29.9 |
+| vreg | 2.8 | 2.9 | 2.7 |
+| ripple | 310.3 | 251.8 | 336.5 |
+| pump ripple stage0 | 10.6 | 8.9 | 8.3 |
+| pump ripple stage1 | 95.0 | 91.8 | 92.9 |
+| loop | 0.3 | 0.3 | 0.3 |
+| total | 483.2 | 413.4 | 506.1 |
+| noise estimate (minutes) | 2.64 | 2.25 | 3.01 |
 
-The whole bench took 4.3, 3.7 and 3.8 minutes of wall-clock time at typical, slow and fast, inside the plan's 10 minutes a corner and the bench's 20-minute allowance. The oscillator deck costs most, about 23 s of CPU for each 5 ns run and 55 to 65 s for each 15 ns run.
+The whole bench took 10.7, 9.2 and 11.5 minutes of wall-clock time at typical, slow and fast, inside the bench's 20-minute allowance. The clock chain's ripple run costs most, 250 to 340 s of CPU for 160 ns, and the pump's ripple run about 100 s.
