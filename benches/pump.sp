@@ -73,7 +73,7 @@ ctank vtune 0 0.35p
 .control
 set num_threads=1
 set points = ( 0 1 2 3 4 )
-set icp = 200e-6
+set icp = 120e-6
 
 * LOCK POINT AT EACH WINDOW POINT
 * Each run starts C1 at the point and reads the second and third reference cycles. The second

@@ -10,9 +10,10 @@ Kisqua closed loop on transistors with 20 mV pp at 10 MHz on vdd: jitter at the 
 .param band = {vdd < 1.17 ? band_slow : (vdd > 1.23 ? band_fast : band_typ)}
 .param trim = 32
 .param kick = 9m
-* The loop bench's lock voltages at each corner (schematic). C1 starts there, because from anywhere
-* else it settles through R C1 for microseconds with a phase error of tens of ps.
-.param vt_typ=0.629 vt_slow=0.561 vt_fast=0.643
+* Lock voltages of this bench's closed loop at each corner (schematic), about 10 mV above the loop
+* bench's with the ripple on. C1 starts there, because from anywhere else it settles through R C1 for
+* microseconds with a phase error of tens of ps.
+.param vt_typ=0.641 vt_slow=0.573 vt_fast=0.652
 .param vt0 = {vdd < 1.17 ? vt_slow : (vdd > 1.23 ? vt_fast : vt_typ)}
 .param tref = 1
 .param trel = 1

@@ -20,16 +20,18 @@ C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-T {50 uA diode, unit of the sink; 20/1 um for
-low Vdsat and high output resistance} -40 -155 0 0 0.15 0.15 {}
+T {50 uA diode; each sink unit is 0.6 of it.
+20/1 um for low Vdsat and high output resistance} -40 -155 0 0 0.15 0.15 {}
 T {MAIN BRANCH} 0 220 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MPs l=1e-6 w=10e-6 ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MPs l=1e-6 w=6e-6 ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l5 lab=sp}
 C {lab_pin.sym} -20 280 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 20 250 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 280 0 1 {name=l8 lab=vdd}
-T {200 uA source at 1.7 uA/um, low Vdsat
-keeps it saturated at out = vdd - 0.3 V} -40 325 0 0 0.15 0.15 {}
+T {120 uA source at 1.7 uA/um, low Vdsat
+keeps it saturated at out = vdd - 0.3 V.
+120 uA puts the loop near 3 MHz and cuts
+what a 10 MHz supply ripple reaches the output} -40 325 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 280 0 0 {name=MSu l=0.13e-6 w=1.5e-6 ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 310 0 1 {name=l9 lab=sw}
 C {lab_pin.sym} 400 280 0 0 {name=l10 lab=upb}
@@ -59,20 +61,20 @@ C {lab_pin.sym} -20 560 0 0 {name=l22 lab=dnb}
 C {lab_pin.sym} 20 590 0 1 {name=l23 lab=sn}
 C {lab_pin.sym} 20 560 0 1 {name=l24 lab=vss}
 T {dn dummy, same as MSd} -40 605 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 560 0 0 {name=MNs l=1e-6 w=20e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 560 0 0 {name=MNs l=1e-6 w=12e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 530 0 1 {name=l25 lab=sn}
 C {lab_pin.sym} 400 560 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 440 590 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 440 560 0 1 {name=l28 lab=vss}
-T {200 uA sink, four units of MN0; 2.5 uA/um
+T {120 uA sink, four 12/1 units at MN0's 2.5 uA/um,
 stays saturated with out at 0.3 V} 380 605 0 0 0.15 0.15 {}
 T {REPLICA} 0 980 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPr l=1e-6 w=10e-6 ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPr l=1e-6 w=6e-6 ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l29 lab=spr}
 C {lab_pin.sym} -20 1040 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 20 1010 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 20 1040 0 1 {name=l32 lab=vdd}
-T {quarter of MPs, 50 uA} -40 1085 0 0 0.15 0.15 {}
+T {quarter of MPs, 30 uA} -40 1085 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=MSur l=0.13e-6 w=1.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1070 0 1 {name=l33 lab=x}
 C {lab_pin.sym} 400 1040 0 0 {name=l34 lab=vss}
@@ -94,7 +96,7 @@ C {lab_pin.sym} 1240 1040 0 0 {name=l42 lab=dnb}
 C {lab_pin.sym} 1280 1070 0 1 {name=l43 lab=snr}
 C {lab_pin.sym} 1280 1040 0 1 {name=l44 lab=vss}
 T {same as MSdr} 1220 1085 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNr l=1e-6 w=20e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNr l=1e-6 w=12e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l45 lab=snr}
 C {lab_pin.sym} -20 1320 0 0 {name=l46 lab=ibias}
 C {lab_pin.sym} 20 1350 0 1 {name=l47 lab=vss}
