@@ -136,11 +136,12 @@ let ref_delay = t_ref - 44e-9 - tedge / 2
 let t_start = t_fb - 100e-12 - ref_delay - tedge / 2
 
 * CLOSED LOOP
-* The record is the last two ripple periods of 400 ns. kisqua.ripple checks the lock count and fits
-* the time interval error of i_p.
+* The record is the last two ripple periods of 500 ns. With the loop near 2.5 MHz the start's R C1
+* tail still moves the phase by several ps at 250 ns, so the first 300 ns are left out. kisqua.ripple
+* checks the lock count and fits the time interval error of i_p.
 alterparam tref = $&t_start
 reset
-tran 3p 400n 200n 3p
+tran 3p 500n 300n 3p
 wrdata ripple.txt v(i_p) v(ref) v(fb) v(xdut.vtune) v(vdd)
 .endc
 .end

@@ -1,5 +1,5 @@
 .subckt cp_model up upb dn dnb out cal_hold vref ibias vdd vss
-+ params: icp=200u mismatch=0 headroom=0.15 ghold=1m vw=0.05 isup=0.5m
++ params: icp=120u mismatch=0 headroom=0.15 ghold=1m vw=0.05 isup=0.5m
 
 * The pump current follows the bias current in ibias, icp at 50 uA. mismatch is the up current's excess
 * over the down current, split evenly. Each current fades out within headroom of its rail.

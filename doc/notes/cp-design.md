@@ -1,6 +1,6 @@
 # Charge pump (cp)
 
-The pump steers two fixed currents. A PMOS source (MPs, twelve 10/1 um units, 200 uA) feeds node sp, and two PMOS switches pass that current either into out (MSu) or into a dummy node dum (MSud). An NMOS sink (MNs, four 20/1 um units, 200 uA) draws from node sn through two NMOS switches, MSd to out and MSdd to dum. At rest both currents flow through dum, so neither source ever turns off. A dummy follower (A1) holds dum at out's voltage with 6 pF on dum, so sp and sn sit at the same voltage whichever way the current goes.
+The pump steers two fixed currents. A PMOS source (MPs, twelve 6/1 um units, 120 uA) feeds node sp, and two PMOS switches pass that current either into out (MSu) or into a dummy node dum (MSud). An NMOS sink (MNs, four 12/1 um units, 120 uA) draws from node sn through two NMOS switches, MSd to out and MSdd to dum. At rest both currents flow through dum, so neither source ever turns off. A dummy follower (A1) holds dum at out's voltage with 6 pF on dum, so sp and sn sit at the same voltage whichever way the current goes.
 
 The drains of the two main switches meet at node sw, which reaches out through a pass gate that opens only while cal_hold parks the filter (see Parking).
 
@@ -19,7 +19,7 @@ The switches of a pair cross near half swing, so both are briefly partly off at 
 
 ## Matching
 
-A quarter-scale replica (MPr, MSur, MSdr and MSdb, MNr, 50 uA) has its switches always on. The replica NMOS switch is split into two units whose gates are dn and dnb, so one of them always sees vclk on its gate, as the main switch does. The matching amplifier (A2) compares the replica's middle node x with out and drives the source gates (pg), so the up current equals the dn current at out's voltage whatever the output conductance of the two devices. This matters in this kit because the sink's current rises about 5 % for 0.1 V of drain voltage. A 1 pF Miller capacitor across MPr closes the loop at 11 to 26 MHz.
+A quarter-scale replica (MPr, MSur, MSdr and MSdb, MNr, 30 uA) has its switches always on. The replica NMOS switch is split into two units whose gates are dn and dnb, so one of them always sees vclk on its gate, as the main switch does. The matching amplifier (A2) compares the replica's middle node x with out and drives the source gates (pg), so the up current equals the dn current at out's voltage whatever the output conductance of the two devices. This matters in this kit because the sink's current rises about 5 % for 0.1 V of drain voltage. A 1 pF Miller capacitor across MPr closes the loop at 11 to 26 MHz.
 
 A1 and A2 each have an NMOS pair with a PMOS mirror and a PMOS pair with an NMOS mirror, with the two outputs tied. The NMOS half works from about 0.5 V up and the PMOS half up to about vdd - 0.55 V, so one of them covers every point of the window. The NMOS tails are mirrored from ibias. The PMOS tails take their gate from pg, so they carry a fixed share of the source current (5 uA in A2, 30 uA in A1) and need no bias branch of their own. The mirrors are 0.5 um long to keep their poles well above the follower's bandwidth (see cp-follower-peaking).
 
@@ -37,12 +37,12 @@ The mirrors and both amplifiers keep running while parked, so pg and the sink ga
 
 | device | size (W/L, um) | role |
 |---|---|---|
-| MPs | 12 x 10/1 | 200 uA source |
+| MPs | 12 x 6/1 | 120 uA source |
 | MSu, MSud | 4 x 1.5/0.13 each | up switch and its dummy |
 | MSd, MSdd | 4 x 1.5/0.13 each | dn switch and its dummy |
-| MNs | 4 x 20/1 | 200 uA sink |
-| MN0 | 20/1 | ibias diode, one sink unit |
-| MPr, MSur, MSdr, MSdb, MNr | 3 x 10/1, 1.5/0.13, 1.5/0.13, 1.5/0.13, 20/1 | replica, 50 uA |
+| MNs | 4 x 12/1 | 120 uA sink |
+| MN0 | 20/1 | ibias diode, 50 uA; a sink unit is 0.6 of it |
+| MPr, MSur, MSdr, MSdb, MNr | 3 x 6/1, 1.5/0.13, 1.5/0.13, 1.5/0.13, 12/1 | replica, 30 uA |
 | A2 | NMOS pair 2/0.5, tail 2/1, PMOS mirror 2/0.5, PMOS pair 4/0.5, tail 3/1, NMOS mirror 1/0.5 | matching amplifier, 5 uA a half |
 | A1 | NMOS pair 12/0.5, tail 12/1, PMOS mirror 12/0.5, PMOS pair 24/0.5, tail 18/1, NMOS mirror 6/0.5 | dummy follower, 30 uA a half |
 | MXn, MXp, MXr | 1/0.13 | follower input, out or vref |
@@ -67,6 +67,8 @@ The mirrors and both amplifiers keep running while parked, so pg and the sink ga
 Each of up, upb, dn and dnb loads the detector with one 6 um switch gate, plus 1.5 um of replica gate on dn and dnb. In the macro the detector's up and upb reach the pump's dn and dnb.
 
 ## Static figures
+
+The static figures and the loops below were measured with the earlier 200 uA pump (source and sink units at 10/1 and 20/1 um) and have not been rerun at 120 uA.
 
 Schematic, bench cp_dc: the pump alone with static inputs at vclk levels (1.00 V), vref and the 50 uA from sources. The mismatch is the current into out with both switches on, over the mean of the two currents measured one at a time. The top of the window is vdd - 0.3 V.
 
@@ -106,16 +108,16 @@ Schematic, bench pump: the detector and the pump wired as in the macro, with the
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| lock point at 0.3, 0.5, 0.6, 0.7 V (ps) | 2.8, 5.1, 4.0, 2.2 | 7.9, 6.9, 3.9, -0.4 | 5.6, 7.3, 6.6, 5.3 |
-| lock point at vdd - 0.3 V (ps) | -6.1 | -13.9 | -0.4 |
-| overlap of the main switch gates in lock (ps) | 284 | 365 | 221 |
-| slope near lock over Icp, +-20 ps, least | 1.36 | 1.24 | 1.46 |
-| vtune fundamental, largest over the window (mV) | 0.29 | 0.23 | 0.23 |
-| reference spur, worst point (dBc) | -80.0 | -81.6 | -82.4 |
-| vtune less vref, parked, worst with 1 ns pulses (mV) | -3.3 | -8.4 | -1.2 |
-| largest net charge in one cycle after release (fC) | 0.36 | 1.06 | 0.54 |
-| net charge over the 20 cycles after release (fC) | 0.91 | 1.83 | 0.80 |
+| lock point at 0.3, 0.5, 0.6, 0.7 V (ps) | 1.6, 7.2, 6.2, 3.9 | 8.8, 13.7, 11.8, 8.4 | 4.5, 8.4, 7.7, 5.4 |
+| lock point at vdd - 0.3 V (ps) | -4.8 | -1.9 | -3.8 |
+| overlap of the main switch gates in lock (ps) | 283 | 357 | 223 |
+| slope near lock over Icp, +-20 ps, least | 1.20 | 1.17 | 1.24 |
+| vtune fundamental, largest over the window (mV) | 0.29 | 0.33 | 0.23 |
+| reference spur, worst point (dBc) | -79.2 | -77.9 | -81.0 |
+| vtune less vref, parked, worst with 1 ns pulses (mV) | -1.9 | -4.3 | 0.2 |
+| largest net charge in one cycle after release (fC) | 0.41 | 1.14 | 0.58 |
+| net charge over the 20 cycles after release (fC) | 0.82 | 2.06 | 0.80 |
 
 The net charge is linear from -20 to +20 ps at every corner with no dead zone. The slope near lock is above Icp (see pfd-design), and the loop model must use it.
 
-pump_char is now wired as in the macro and driven like the pump bench. It holds out from a source and reads the plateau currents of one-sided pulses, which pass through the output pass gate. At typical (schematic, the only corner rerun) they are 189.9 and 188.0 uA (source, sink) at 0.3 V, 195.2 and 197.6 uA at 0.6 V, and 188.9 and 200.3 uA at vdd - 0.3 V. Its times refer to the sources, so its charge at zero source skew (-11.3 fC at 0.6 V) includes the 44 ps by which the divider's output stage delays fb.
+The table is from the 120 uA pump at each corner (signoff sim of the pump bench on the cells of commit 1cc87ec, schematic). pump_char is now wired as in the macro and driven like the pump bench, and was last run on the 200 uA pump. It holds out from a source and reads the plateau currents of one-sided pulses, which pass through the output pass gate. At typical (schematic, the only corner rerun) they are 189.9 and 188.0 uA (source, sink) at 0.3 V, 195.2 and 197.6 uA at 0.6 V, and 188.9 and 200.3 uA at vdd - 0.3 V. Its times refer to the sources, so its charge at zero source skew (-11.3 fC at 0.6 V) includes the 44 ps by which the divider's output stage delays fb.

@@ -41,4 +41,4 @@ Schematic, bench pump. The parked voltage is the worst of the operating point an
 | largest net charge in one cycle after release (fC) | 0.38 | 1.05 | 0.58 |
 | net charge over the 20 cycles after release (fC) | 0.90 | 1.75 | 0.94 |
 
-The largest charge is the release cycle itself. 4 fC, the project's bound, is what the pump delivers for a 20 ps phase error in one cycle. At the slow corner the parked voltage is closest to its 10 mV bound, mostly while 1 ns source pulses run. A 16 um tie brought it to -6.4 mV but raised the release charge to 3.4 fC (hand run at slow), so the tie stays at 8 um.
+The largest charge is the release cycle itself. The project's bound is what the pump delivers for a 20 ps phase error in one cycle, 2.4 fC at 120 uA (4 fC when these runs were made at 200 uA). At the slow corner the parked voltage is closest to its 10 mV bound, mostly while 1 ns source pulses run. A 16 um tie brought it to -6.4 mV but raised the release charge to 3.4 fC (hand run at slow), so the tie stays at 8 um.

@@ -45,6 +45,8 @@ class AB its tail current is set mostly by the clock swing. It draws about 60 % 
 | second divider, 2.75 to 3.3 GHz at 25 uA | divides | divides | divides | div_char |
 | delay, clock crossing to output crossing (ps) | 56 | 62 | 53 | div_char |
 | delay sensitivity to vdd (ps/V) | -7 | -23 | -5 | div_char |
+| delay in the loop's clock path, first / second divider (ps) | 58 / 62 | 64 / 61 | 55 / 58 | push |
+| its sensitivity to vdd, with the tap's swing moving too (ps/V) | -7 / +9 | -27 / +78 | -6 / 0 | push |
 
 The sensitivity curve has its minimum near twice the self-oscillation frequency (5.5 GHz at typical). The
 list of amplitudes is 20, 40, 60, 80, 100, 150, 200, 250, 300 and 400 mV, so each least input is the first
@@ -124,6 +126,9 @@ The figures below are at vclk = 1.00 V. The div_chain rows are from the cell bef
 | input cycles per two fb periods | 12 | 12 | 12 | div_tspc |
 | delay, input edge to fb edge, driven by a div2_cml (ps) | 445 | 534 | 353 | div_tspc |
 | delay sensitivity to vclk (ps/V) | -1216 | -1268 | -1054 | div_tspc |
+| delay in the loop's clock path, d15 crossing to fb (ps) | 370 | 496 | 279 | push |
+| its sensitivity to vdd, through the input swing and vclk (ps/V) | -263 | -388 | -126 | push |
+| fb delay sensitivity to vdd from the tank primary (ps/V) | -340 | -402 | -200 | push |
 | fb rise time, 20 to 80 % (ps) | 111 | 143 | 83 | div_tspc |
 | input range, of 1.2 to 1.9 GHz tried (GHz) | 1.2 to 1.9 | 1.2 to 1.8 | 1.2 to 1.9 | div_tspc |
 | cycles back to the Johnson cycle, worst start state | 2 | 2 | 2 | div_correct |
@@ -169,6 +174,9 @@ displaced. The 50 uA references and vclk come from ideal sources while bias and 
 - The clock input capacitance of div2_cml is about 49 fF per pin, which the clkbuf tap must drive together
   with its route to the divider.
 - The delay sensitivity of div6_tspc to vclk is several times what the ripple budget assumed.
+- The delay of div6_tspc follows vdd through the second divider's swing, and at the slow corner it carries
+  -388 of the fb path's -402 ps/V (push). The cause and the variants tried are in the note on the ripple
+  swing.
 - div6_tspc does not divide at the slow and cold crossing (ss, 1.14 V, -40 C), because the self-biased input
   chain has almost no gain when the thresholds add up to vclk. The counter divides there when its clock is
   driven to the rails. See the note on the cold crossing for the probes and the variants tried.
