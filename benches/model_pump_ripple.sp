@@ -1,6 +1,7 @@
 Kisqua model fit: the pump's current into vtune at the lock point with 20 mV pp at 10 MHz on vdd
 * kisqua.model writes model.inc (corner header, cells, lock voltage, the ripple's amplitude, fb's
-* skew behind the reference and the run's length) into the run folder.
+* source and the run's length) into the run folder. fb's source is a list of edges, so that a run
+* can swing its phase at 10 MHz.
 .include model.inc
 
 * SUPPLIES
@@ -24,7 +25,6 @@ vrefsrc refsrc 0 pulse(0 {vdd} 2n 30p 30p 1.97n 4n)
 rrefsrc refsrc refin 50
 xrefbuf ref refin vbench 0 sg13g2_buf_4
 cw_ref ref 0 30f
-vfbsrc fbsrc 0 pulse(0 1.0 {2n + skew} 30p 30p 1.97n 4n)
 rfbsrc fbsrc fbin 50
 xfbbuf fb fbin vclk 0 sg13g2_buf_2
 cw_fb fb 0 15f

@@ -28,6 +28,7 @@ RIPPLE_HZ = 10e6
 RIPPLE_PP_V = 0.02
 CHAIN_START = 60e-9           # vclk is still settling from the ring's start before this
 PUMP_START = 40e-9
+FB_SHIFT = 3e-12              # fb's phase swing for the pump's gain at 10 MHz, near the lock point
 
 VCO_WINDOW = (2.5e-9, 5e-9)
 CHAIN_WINDOW = (CHAIN_START, CHAIN_START + 1 / RIPPLE_HZ)
@@ -317,6 +318,14 @@ def phase_margin(frequency, response):
     return margin
 
 
+def loop_at_gain(closed_loop, ratio):
+    """Closed-loop and error transfers of the same loop with the detector-pump gain scaled by ratio,
+    which may be complex, since the open loop is H / (1 - H) and in proportion to the gain."""
+    closed_loop = np.asarray(closed_loop, dtype=complex)
+    open_loop = ratio * closed_loop / (1 - closed_loop)
+    return open_loop / (1 + open_loop), 1 / (1 + open_loop)
+
+
 def value_at(frequency, response, target):
     """The complex response at one frequency of the sweep, which must hold it."""
     frequency = np.asarray(frequency, dtype=float)
@@ -368,9 +377,9 @@ class Runner:
         except OSError as error:
             raise ModelError(f"cannot copy the kit's .spiceinit: {error}") from error
 
-    def run(self, deck, params=None, csparams=None, tag=None):
+    def run(self, deck, params=None, csparams=None, tag=None, extra=()):
         tag = tag or deck
-        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines = [f'.include "{self.header}"', f'.include "{self.netlist}"', *extra]
         if params:
             lines.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()))
         if csparams:
@@ -637,22 +646,77 @@ def pump_tones(data, vdd, start, stop, icp_eff):
     return {"current": current, "static": mean / (icp_eff * F_REF), "skew": pump_skew(data, vdd, start, stop)}
 
 
+def pump_gain_tone(data, vdd, start, stop):
+    """The detector and pump's gain at the ripple frequency from a run whose fb swings in phase.
+
+    Returns the gain in A per second of phase error and reference cycle, -I / (e f_ref), as a complex
+    number, with the tone e of fb less ref (s) and its mean. The phase error is sampled at the reference
+    edges and the current averaged over the reference periods centred on them.
+    """
+    time = data["time"]
+    rail = window_mean(time, data["rail"], time[0], time[-1])
+    refs = crossings(time, data["ref"], vdd / 2, "rise")
+    refs = refs[(refs >= start) & (refs <= stop)]
+    fbs = crossings(time, data["fb"], rail / 2, "rise")
+    if refs.size < 8 or fbs.size < 8:
+        raise ModelError(f"{refs.size} reference and {fbs.size} fb edges, at least eight of each needed")
+    skews = fbs[np.argmin(np.abs(fbs[None, :] - refs[:, None]), axis=1)] - refs
+    if np.any(np.abs(skews) > 0.5e-9):
+        raise ModelError("a reference edge has no fb edge within 0.5 ns")
+    error = tone(refs, skews)
+    if abs(error) < 0.2e-12:
+        raise ModelError(f"fb less ref swings by {abs(error) * 1e12:.3f} ps, too little for a gain")
+    current = mean_tone(time, data["iq"], start, stop, 1 / F_REF)
+    gain = -current / (error * F_REF)
+    if gain.real <= 0:
+        raise ModelError("the pump's current follows the phase error the wrong way, so the pump is reversed")
+    return {"gain": gain, "error": error, "skew": float(np.mean(skews))}
+
+
+def fb_source(skew, shift, stop):
+    """The source line of fb's driver: 250 MHz edges skew behind the reference's, each moved by
+    shift sin(w t) at the ripple frequency."""
+    points = []
+    edge = 2e-9 + skew
+    while edge < stop:
+        moved = edge + shift * math.sin(2 * math.pi * RIPPLE_HZ * edge)
+        points += [(moved, 0.0), (moved + 30e-12, 1.0), (moved + 2e-9, 1.0), (moved + 2.03e-9, 0.0)]
+        edge += 1 / F_REF
+    if not points:
+        raise ModelError("fb's source has no edge before the run's end")
+    lines = ["vfbsrc fbsrc 0 pwl(0 0"]
+    lines += [f"+ {time:.7e} {level:g}" for time, level in points]
+    lines.append("+ )")
+    return lines
+
+
 def measure_pump_ripple(runner, vlock, vdd, offset, icp_eff):
-    """The pump's current into vtune with the ripple on vdd, at the lock point model_pump found.
+    """The pump's current into vtune with the ripple on vdd, and the pump's gain at the ripple
+    frequency, both at the lock point model_pump found.
 
     A short run with a clean supply gives the skew of the two drivers; the ripple run then puts fb
-    the lock point's phase error behind the reference.
+    the lock point's phase error behind the reference, and a run with a clean supply swings fb's
+    phase about that point at the ripple frequency.
     """
-    params = {"vlock": vlock, "ripple": 0.0, "skew": 0.0}
-    runner.run("model_pump_ripple", params=params, csparams={"tstop": 13.5e-9}, tag="model_pump_ripple_stage0")
+    stops = {0: 13.5e-9, 1: PUMP_RIPPLE_WINDOW[1] + 0.5e-9, 2: PUMP_RIPPLE_WINDOW[1] + 0.5e-9}
+    params = {"vlock": vlock, "ripple": 0.0}
+    runner.run("model_pump_ripple", params=params, csparams={"tstop": stops[0]}, tag="model_pump_ripple_stage0",
+               extra=fb_source(0.0, 0.0, stops[0]))
     found = runner.table("model_pump_ripple.txt", PUMP_RIPPLE_COLUMNS)
     skew = offset - pump_skew(found, vdd, 5e-9, 13.5e-9)
-    runner.run("model_pump_ripple", params=dict(params, ripple=RIPPLE_PP_V / 2, skew=skew),
-               csparams={"tstop": PUMP_RIPPLE_WINDOW[1] + 0.5e-9}, tag="model_pump_ripple_stage1")
+
+    runner.run("model_pump_ripple", params=dict(params, ripple=RIPPLE_PP_V / 2), csparams={"tstop": stops[1]},
+               tag="model_pump_ripple_stage1", extra=fb_source(skew, 0.0, stops[1]))
     tones = pump_tones(runner.table("model_pump_ripple.txt", PUMP_RIPPLE_COLUMNS), vdd, *PUMP_RIPPLE_WINDOW, icp_eff)
     if abs(tones["skew"] - offset) > 2e-12:
         raise ModelError(f"fb less ref is {tones['skew'] * 1e12:.2f} ps in the ripple run, not the lock point's {offset * 1e12:.2f} ps")
-    return tones
+
+    runner.run("model_pump_ripple", params=params, csparams={"tstop": stops[2]},
+               tag="model_pump_ripple_stage2", extra=fb_source(skew, FB_SHIFT, stops[2]))
+    swing = pump_gain_tone(runner.table("model_pump_ripple.txt", PUMP_RIPPLE_COLUMNS), vdd, *PUMP_RIPPLE_WINDOW)
+    if abs(swing["skew"] - offset) > 2e-12:
+        raise ModelError(f"fb less ref is {swing['skew'] * 1e12:.2f} ps in the gain run, not the lock point's {offset * 1e12:.2f} ps")
+    return dict(tones, gain=swing["gain"], swing=swing["error"])
 
 
 def measure_vreg(runner, iclk_run):
@@ -698,17 +762,28 @@ def main():
         frequency, closed, error = run_loop(runner, kpd, r, c1, c2, vco["kvco"])
         bandwidth, peaking = closed_loop_figures(frequency, closed)
         margin = phase_margin(frequency, closed)
-        closed_10 = value_at(frequency, closed, RIPPLE_HZ)
-        error_10 = value_at(frequency, error, RIPPLE_HZ)
+        closed_static = value_at(frequency, closed, RIPPLE_HZ)
+        error_static = value_at(frequency, error, RIPPLE_HZ)
 
-        # a current into vtune acts as a phase error of current / (icp_eff / T_ref)
-        common = {name: chain[name] for name in ("push", "tap", "cml", "div6")}
-        common["pump"] = injection["current"] / (pump["icp_eff"] * F_REF)
-        common["pfd"] = pump["pfd"]
-        terms = {edge: ripple_terms(error_10, closed_10, vclk_transfer, dict(common, out=chain[f"out_{edge}"]))
-                 for edge in ("rise", "fall")}
-        totals = {edge: sum(values.values()) for edge, values in terms.items()}
+        # the ripple terms take the pump's gain at 10 MHz, the bandwidth the static slope
+        ratio = injection["gain"] / pump["icp_eff"]
+        closed_running, _ = loop_at_gain(closed, abs(ratio))
+        bandwidth_running, peaking_running = closed_loop_figures(frequency, closed_running)
+        closed_10, error_10 = loop_at_gain(closed_static, ratio)
+        closed_10, error_10 = complex(closed_10), complex(error_10)
+
+        def ripple_sums(closed_loop, error_transfer, gain):
+            # a current into vtune acts as a phase error of current / (gain f_ref)
+            common = {name: chain[name] for name in ("push", "tap", "cml", "div6")}
+            common["pump"] = injection["current"] / (gain * F_REF)
+            common["pfd"] = pump["pfd"]
+            terms = {edge: ripple_terms(error_transfer, closed_loop, vclk_transfer, dict(common, out=chain[f"out_{edge}"]))
+                     for edge in ("rise", "fall")}
+            return terms, {edge: sum(values.values()) for edge, values in terms.items()}
+
+        terms, totals = ripple_sums(closed_10, error_10, injection["gain"])
         worst = max(totals, key=lambda edge: abs(totals[edge]))
+        _, totals_static = ripple_sums(closed_static, error_static, pump["icp_eff"])
 
         # random jitter, an estimate, through the fitted loop
         fitted = noise.Loop(kvco_hz_per_v=vco["kvco"], pd_gain_a_per_rad=kpd, resistance=r, c1=c1, c2=c2)
@@ -734,9 +809,19 @@ def main():
         ("c_tank_pf", vco["c_tank"] * 1e12),
         ("c_pump_pf", pump["c_pump"] * 1e12),
         ("filter_misfit_pct", misfit * 100),
+        ("pump_gain_10mhz_ua", abs(injection["gain"]) * 1e6),
+        ("pump_gain_10mhz_deg", math.degrees(cmath.phase(injection["gain"]))),
+        ("pump_gain_10mhz_over_icp_eff", abs(ratio)),
+        ("pump_gain_swing_ps", abs(injection["swing"]) * 1e12),
         ("bw_mhz", bandwidth / 1e6),
         ("peaking_db", peaking),
         ("phase_margin_deg", margin),
+        ("bw_pump_gain_10mhz_mhz", bandwidth_running / 1e6),
+        ("peaking_pump_gain_10mhz_db", peaking_running),
+        ("closed_loop_10mhz_static_db", 20 * math.log10(abs(closed_static))),
+        ("closed_loop_10mhz_static_deg", math.degrees(cmath.phase(closed_static))),
+        ("error_transfer_10mhz_static_db", 20 * math.log10(abs(error_static))),
+        ("error_transfer_10mhz_static_deg", math.degrees(cmath.phase(error_static))),
         ("closed_loop_10mhz_db", 20 * math.log10(abs(closed_10))),
         ("closed_loop_10mhz_deg", math.degrees(cmath.phase(closed_10))),
         ("error_transfer_10mhz_db", 20 * math.log10(abs(error_10))),
@@ -767,6 +852,7 @@ def main():
     for edge in ("rise", "fall"):
         figures.append((f"ripple_jitter_{edge}_ps", peak_to_peak_ps(totals[edge])))
     figures.append(("ripple_linear_sum_ps", sum(peak_to_peak_ps(value) for value in terms[worst].values())))
+    figures.append(("ripple_jitter_static_gain_ps", max(peak_to_peak_ps(value) for value in totals_static.values())))
     figures.append(("ripple_jitter_ps", peak_to_peak_ps(totals[worst])))
     figures += list(jitter.items())
     figures += [(f"cpu_{tag}_s", seconds) for tag, seconds in runner.cpu.items()]

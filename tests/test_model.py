@@ -291,6 +291,75 @@ def test_pump_tones_refuse_a_missing_fb():
         model.pump_tones(data, 1.14, 40e-9, 140e-9, 232e-6)
 
 
+def swing_record(gain, delay=0.0, swing=3e-12, skew=1.0e-12):
+    """A pump's record with fb's phase swinging at 10 MHz and a current into vtune of -gain f_ref
+    times the phase error, delay late, as the means over each reference period see it."""
+    time = np.arange(0, 145e-9, 2e-12)
+    error = skew + swing * np.sin(W * time)
+    data = {"time": time, "supply": np.full_like(time, 1.14), "rail": np.full_like(time, 1.0)}
+    data["ref"] = 1.14 * logic(time, 250e6, 2e-9)
+    data["fb"] = logic(time, 250e6, 2e-9 + error)
+    data["iq"] = -gain * 250e6 * (skew + swing * np.sin(W * (time - delay)))
+    return data
+
+
+def test_pump_gain_tone_known_answer_and_phase():
+    found = model.pump_gain_tone(swing_record(150e-6), 1.14, 40e-9, 140e-9)
+    assert abs(found["gain"]) == pytest.approx(150e-6, rel=0.02)
+    assert cmath.phase(found["gain"]) == pytest.approx(0.0, abs=math.radians(2))
+    assert abs(found["error"]) == pytest.approx(3e-12, rel=0.02)
+    assert found["skew"] == pytest.approx(1.0e-12, abs=0.1e-12)
+    doubled = model.pump_gain_tone(swing_record(300e-6), 1.14, 40e-9, 140e-9)
+    assert abs(doubled["gain"]) == pytest.approx(2 * abs(found["gain"]), rel=0.01)
+    late = model.pump_gain_tone(swing_record(150e-6, delay=5e-9), 1.14, 40e-9, 140e-9)
+    assert math.degrees(cmath.phase(late["gain"])) == pytest.approx(-18.0, abs=1.0)
+    early = model.pump_gain_tone(swing_record(150e-6, delay=-5e-9), 1.14, 40e-9, 140e-9)
+    assert math.degrees(cmath.phase(early["gain"])) == pytest.approx(18.0, abs=1.0)
+
+
+def test_pump_gain_tone_refuses_a_reversed_pump_and_bad_records():
+    with pytest.raises(model.ModelError):
+        model.pump_gain_tone(swing_record(-150e-6), 1.14, 40e-9, 140e-9)
+    with pytest.raises(model.ModelError):
+        model.pump_gain_tone(swing_record(150e-6, swing=0.0), 1.14, 40e-9, 140e-9)
+    data = swing_record(150e-6)
+    data["fb"] = np.zeros_like(data["time"])
+    with pytest.raises(model.ModelError):
+        model.pump_gain_tone(data, 1.14, 40e-9, 140e-9)
+    with pytest.raises(model.ModelError):
+        model.pump_gain_tone(swing_record(150e-6), 1.14, 100e-9, 200e-9)
+
+
+def test_fb_source_edges_swing_about_the_skew(tmp_path):
+    lines = model.fb_source(-41e-12, 3e-12, 140.5e-9)
+    assert lines[0].startswith("vfbsrc fbsrc 0 pwl(") and lines[-1] == "+ )"
+    points = np.array([[float(value) for value in line[1:].split()] for line in lines[1:-1]])
+    rises = points[0::4, 0]
+    assert rises.size == 35
+    nominal = 2e-9 - 41e-12 + 4e-9 * np.arange(rises.size)
+    assert np.max(np.abs(rises - nominal)) == pytest.approx(3e-12, rel=0.01)
+    assert model.tone(nominal, rises - nominal) == pytest.approx(-3e-12j, abs=0.1e-12)
+    plain = np.array([[float(value) for value in line[1:].split()] for line in model.fb_source(0.0, 0.0, 20e-9)[1:-1]])
+    assert np.allclose(plain[:4, 0], [2e-9, 2.03e-9, 4e-9, 4.03e-9])
+    assert np.all(np.diff(points[:, 0]) > 0)
+    with pytest.raises(model.ModelError):
+        model.fb_source(0.0, 0.0, 1e-9)
+
+
+def test_loop_at_gain_matches_the_loop_with_that_gain():
+    frequency = np.logspace(4, 9, 501)
+    closed, _ = plan_loop(frequency, **PLAN)
+    doubled, doubled_error = plan_loop(frequency, **dict(PLAN, kpd=2 * PLAN["kpd"]))
+    found, found_error = model.loop_at_gain(closed, 2.0)
+    assert np.allclose(found, doubled) and np.allclose(found_error, doubled_error)
+    same, same_error = model.loop_at_gain(closed, 1.0)
+    assert np.allclose(same, closed) and np.allclose(same + same_error, 1.0)
+    turned = cmath.exp(-0.3j)
+    expected, _ = plan_loop(frequency, **dict(PLAN, kpd=PLAN["kpd"] * turned))
+    assert np.allclose(model.loop_at_gain(closed, turned)[0], expected)
+    assert not np.allclose(model.loop_at_gain(closed, turned.conjugate())[0], expected)
+
+
 # BLOCK FITS
 
 def test_filter_fit_recovers_the_parts():
