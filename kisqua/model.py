@@ -758,19 +758,19 @@ def main():
         injection = measure_pump_ripple(runner, vlock, vdd, pump["offset"], pump["icp_eff"])
 
         c2 = c2_filter + vco["c_tank"] + pump["c_pump"] + wire
-        kpd = pump["icp_eff"] / (2 * math.pi)
+        # a running pump's slope is the same at DC and at 10 MHz, and above I_eff, so the loop takes it
+        ratio = injection["gain"] / pump["icp_eff"]
+        kpd = abs(injection["gain"]) / (2 * math.pi)
         frequency, closed, error = run_loop(runner, kpd, r, c1, c2, vco["kvco"])
         bandwidth, peaking = closed_loop_figures(frequency, closed)
         margin = phase_margin(frequency, closed)
-        closed_static = value_at(frequency, closed, RIPPLE_HZ)
-        error_static = value_at(frequency, error, RIPPLE_HZ)
-
-        # the ripple terms take the pump's gain at 10 MHz, the bandwidth the static slope
-        ratio = injection["gain"] / pump["icp_eff"]
-        closed_running, _ = loop_at_gain(closed, abs(ratio))
-        bandwidth_running, peaking_running = closed_loop_figures(frequency, closed_running)
-        closed_10, error_10 = loop_at_gain(closed_static, ratio)
+        closed_10, error_10 = loop_at_gain(value_at(frequency, closed, RIPPLE_HZ), ratio / abs(ratio))
         closed_10, error_10 = complex(closed_10), complex(error_10)
+
+        closed_single, error_single = loop_at_gain(closed, 1 / abs(ratio))
+        bandwidth_single, peaking_single = closed_loop_figures(frequency, closed_single)
+        closed_single_10mhz = value_at(frequency, closed_single, RIPPLE_HZ)
+        error_single_10mhz = value_at(frequency, error_single, RIPPLE_HZ)
 
         def ripple_sums(closed_loop, error_transfer, gain):
             # a current into vtune acts as a phase error of current / (gain f_ref)
@@ -783,7 +783,7 @@ def main():
 
         terms, totals = ripple_sums(closed_10, error_10, injection["gain"])
         worst = max(totals, key=lambda edge: abs(totals[edge]))
-        _, totals_static = ripple_sums(closed_static, error_static, pump["icp_eff"])
+        _, totals_single = ripple_sums(closed_single_10mhz, error_single_10mhz, pump["icp_eff"])
 
         # random jitter, an estimate, through the fitted loop
         fitted = noise.Loop(kvco_hz_per_v=vco["kvco"], pd_gain_a_per_rad=kpd, resistance=r, c1=c1, c2=c2)
@@ -816,12 +816,12 @@ def main():
         ("bw_mhz", bandwidth / 1e6),
         ("peaking_db", peaking),
         ("phase_margin_deg", margin),
-        ("bw_pump_gain_10mhz_mhz", bandwidth_running / 1e6),
-        ("peaking_pump_gain_10mhz_db", peaking_running),
-        ("closed_loop_10mhz_static_db", 20 * math.log10(abs(closed_static))),
-        ("closed_loop_10mhz_static_deg", math.degrees(cmath.phase(closed_static))),
-        ("error_transfer_10mhz_static_db", 20 * math.log10(abs(error_static))),
-        ("error_transfer_10mhz_static_deg", math.degrees(cmath.phase(error_static))),
+        ("bw_single_comparison_mhz", bandwidth_single / 1e6),
+        ("peaking_single_comparison_db", peaking_single),
+        ("closed_loop_10mhz_single_comparison_db", 20 * math.log10(abs(closed_single_10mhz))),
+        ("closed_loop_10mhz_single_comparison_deg", math.degrees(cmath.phase(closed_single_10mhz))),
+        ("error_transfer_10mhz_single_comparison_db", 20 * math.log10(abs(error_single_10mhz))),
+        ("error_transfer_10mhz_single_comparison_deg", math.degrees(cmath.phase(error_single_10mhz))),
         ("closed_loop_10mhz_db", 20 * math.log10(abs(closed_10))),
         ("closed_loop_10mhz_deg", math.degrees(cmath.phase(closed_10))),
         ("error_transfer_10mhz_db", 20 * math.log10(abs(error_10))),
@@ -852,7 +852,7 @@ def main():
     for edge in ("rise", "fall"):
         figures.append((f"ripple_jitter_{edge}_ps", peak_to_peak_ps(totals[edge])))
     figures.append(("ripple_linear_sum_ps", sum(peak_to_peak_ps(value) for value in terms[worst].values())))
-    figures.append(("ripple_jitter_static_gain_ps", max(peak_to_peak_ps(value) for value in totals_static.values())))
+    figures.append(("ripple_jitter_single_comparison_ps", max(peak_to_peak_ps(value) for value in totals_single.values())))
     figures.append(("ripple_jitter_ps", peak_to_peak_ps(totals[worst])))
     figures += list(jitter.items())
     figures += [(f"cpu_{tag}_s", seconds) for tag, seconds in runner.cpu.items()]
