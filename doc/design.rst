@@ -4,9 +4,9 @@ Kisqua design
 Kisqua is an integer-N charge-pump PLL that makes four 6.0 GHz phases from a 250 MHz reference with
 N = 24. The oscillator is a ring of two LC tanks coupled through transformers, so the passives set the
 frequency and the phases sit 90 degrees apart. The first build has every analog block as a transistor
-schematic on IHP SG13G2 and runs the whole loop in ngspice, where it locks at the typical, slow and fast
-corners with a static phase error under 5 ps. The logic, the loop model and the drawn tank core come
-later.
+schematic on IHP SG13G2 and runs the whole loop in ngspice. It locks at the typical corner with a static
+phase error of 3.3 ps, and the specification's two-run substitute shows lock at slow and fast. The drawn
+tank core comes later.
 
 Loop
 ----
@@ -21,7 +21,7 @@ Loop
      - 250 MHz, 24, 6.000 GHz
      - specification
    * - I_cp
-     - 200 uA up and down
+     - 120 uA up and down
      - ``cp``
    * - K_vco at lock
      - -190.6 MHz/V at mid-window, -128 to -202 MHz/V over 0.3 to 0.9 V
@@ -30,10 +30,10 @@ Loop
      - 12 kohm, 50 pF, 0.35 pF own part (0.7 pF on vtune with the varactors)
      - ``lf``
    * - fitted at lock: Kvco, detector-pump gain, R, C1, C2 on vtune
-     - -194.6 MHz/V, 1.19 x 200 uA, 11.94 kohm, 50.0 pF, 0.825 pF
+     - -194.6 MHz/V, 1.05 x 120 uA (1.30 times that in a running pump), 11.94 kohm, 50.0 pF, 0.821 pF
      - ``model``, typ_1p20V_27C, schematic
    * - closed-loop bandwidth, peaking
-     - 4.37 to 5.76 MHz, 0.38 to 0.66 dB
+     - 3.00 to 3.93 MHz, 0.50 to 0.87 dB
      - ``model``, three corners, model with parameters from the schematic
    * - tuning window
      - 0.3 V to vdd - 0.3 V
@@ -120,27 +120,31 @@ Loop model
 
 The ``model`` bench (``kisqua.model``) measures the blocks at its corner in small transistor decks of its
 own: Kvco and the tank's capacitance on vtune from two runs 20 mV either side of the lock voltage in the
-corner's lock band, the detector and pump's gain from the net charge at +-10 ps with div6_tspc itself
-driving fb, the filter from an AC run of the lf cell, pushing and each clock stage's delay slope from
-two runs 30 mV either side of vdd (div6_tspc counting), and the vdd-to-vclk transfer at 10 MHz. A linear
-phase-domain loop in ngspice then gives the bandwidth and peaking, and the ripple jitter is the sum,
-with phases, of each path for 20 mV pp at 10 MHz: pushing through the error transfer, the lane drivers
-directly, the tap and CML dividers on vdd through the loop, div6_tspc's own supply slope through the
-loop, and div6_tspc and the detector on vclk through vreg's transfer and the loop. div6_tspc's own term
-takes the vclk move of the supply runs out, because the vclk term carries it.
+corner's lock band, the detector and pump's gain with div6_tspc itself driving fb, the filter from an AC
+run of the lf cell, and the vdd-to-vclk transfer at 10 MHz. The supply paths are read at the ripple
+frequency itself. A run of the open clock chain with 20 mV pp at 10 MHz on vdd and vtune held gives the
+10 MHz tone of the tank's timing (pushing) and of each stage's delay, and runs of the detector and pump
+give the pump's current into vtune with the ripple on and the pump's gain with fb's phase swung by 3 ps
+at 10 MHz about the lock point. A running pump gains 1.30 to 1.36 times what single comparisons at
+-10 and +10 ps give, and the loop takes the running figure. A linear phase-domain loop in ngspice then
+gives the bandwidth and peaking, and the ripple jitter is the sum, with phases, of each path: pushing
+through the error transfer, the lane drivers directly, the tap, the CML dividers, div6_tspc and the pump
+through the loop, and the detector on vclk through vreg's transfer and the loop (note: model bench).
 
-The bandwidth comes out at 4.4 to 5.8 MHz, above the stretch window of 2 to 4 MHz, because Kvco at lock
-and the detector's gain near lock are both above the plan (note: loop bandwidth). The ripple jitter is
-3.20, 3.97 and 2.15 ps at typical, slow and fast against 4 ps, and div6_tspc's input swing gives 2.5 ps
-of it at slow (note: model bench).
+With the 120 uA pump the bandwidth is 3.23, 3.93 and 3.00 MHz at typical, slow and fast and the
+peaking 0.68, 0.50 and 0.87 dB. The ripple jitter is 2.79, 1.96 and 3.51 ps pp (model), within 4 % of
+the ``ripple`` bench on transistors, which runs the whole loop locked with the ripple on vdd and gives
+RIPPLE_FIGS ps pp (note: ripple jitter of the transistor loop). At fast most of it is outside the loop,
+in the lane drivers' delay on vdd and the oscillator's pushing at 10 MHz, which is 33 MHz/V there against
+3.7 MHz/V at DC.
 
 The random jitter is an estimate. ``kisqua.noise`` builds the QVCO's phase noise from its impulse
 sensitivity function, read from 2 ps charge kicks at 20 phases on a primary, a secondary and a centre tap,
 and from ``.noise`` of the gm devices at 24 bias points of one cycle, of the coils' loss and of the feed.
 The pump's noise comes from ``.noise`` with both switches on and off, weighted by the overlap in lock, and
 the edges of the dividers, the detector and the clock buffers are a kT/C estimate at their slopes. The
-model bench shapes each source through its fitted loop: 0.38, 0.26 and 0.50 ps rms at typical, slow and
-fast. The QVCO's share, up to 0.46 ps at fast, comes from the feed's shared mirror noise and is over the
+model bench shapes each source through its fitted loop: RJ_TYP, 0.24 and 0.61 ps rms at typical, slow and
+fast. The QVCO's share, up to 0.59 ps at fast, comes from the feed's shared mirror noise and is over the
 plan's 0.10 ps (note: noise budget).
 
 The logic bench closes the loop around ``kisqua_ctrl`` (Icarus in d_cosim) with a phase-domain Verilog-A
@@ -156,6 +160,9 @@ Where the build departs from the plan
   supply sensitivity therefore enters the ripple budget without the regulator's rejection.
 - vclk is 1.00 V and feeds only div6_tspc and the detector. At 0.95 V the divide-by-6 was marginal at the
   slow corner (note: div TSPC slow corner).
+- The pump runs at 120 uA, not 200 uA. Kvco at lock and the running pump's gain are both above the plan,
+  and at 200 uA the loop was 4.4 to 5.8 MHz wide and passed the fb path's 10 MHz delay modulation to
+  the output (notes: loop bandwidth, ripple jitter of the transistor loop).
 - vbcm, the buffers' input bias, is 1.00 V, because the CML input pair's tail needs the headroom at the
   slow corner (note: clkbuf input bias).
 - The second div2_cml runs from 25 uA, half the other bias currents.
@@ -191,9 +198,10 @@ the lock voltage stays more than 1 mV outside the last bracket. The start run th
 10 mV on the slow side of lock, lets the ring run 36 ns, releases the divider and times its first fb
 edge and the reference buffer's delay. The closed-loop run places the first reference edge so that it
 reaches the detector 100 ps before that fb edge, and runs 320 ns with trap integration and a 3.333 ps
-step (50 steps a 6 GHz cycle). The loop had settled by about 230 ns at every corner in CI's 500 ns runs
-of commit d532ef0, and the lock rule applied to those records cut at 320 ns gives locked 1 with a
-static phase error of 0.86, 1.28 and 3.94 ps at typical, slow and fast. The detector's flip-flops start cleared. ``kisqua.loop`` judges the
+step (50 steps a 6 GHz cycle). With the 120 uA pump the loop at typical locks with a static phase
+error of 3.31 ps, a phase-error span of 2.28 ps and a vtune span of 1.21 mV over the last 20 cycles, so
+at 320 ns it is still closing the slow tail of its filter zero, within the lock rule's 2 mV. The
+detector's flip-flops start cleared. ``kisqua.loop`` judges the
 record by the lock rule and prints locked, static_phase_error_ps and power_mw.
 
 The whole transistor loop runs only at typical, because it takes about 25 minutes of CPU. At the slow and
@@ -261,12 +269,20 @@ minutes on 8 cores.
      - 105.7
      - 54
 
-   * - ``model``, block fits, linear loop, noise estimate
+   * - ``model``, block fits, 10 MHz ripple runs, linear loop, noise estimate
      - 3
-     - fits of 5 to 22 ns, AC and noise
-     - 4.3 to 4.7
-     - 13.6
+     - fits of 5 ns, a 160 ns clock-chain run with the ripple, two pump runs of over 100 ns with the
+       ripple and with fb's phase swung, AC and noise
+     - 11.3 to 12.3 (``signoff sim`` here)
+     - 35.6
      - 30
+
+   * - ``ripple``, the whole transistor loop locked with the ripple
+     - 3
+     - 545 (a 45 ns start run, 500 ns closed)
+     - RIPPLE_MIN (``signoff sim`` here)
+     - RIPPLE_SUM
+     - within the loop's
 
    * - ``tune``
      - 3

@@ -316,10 +316,10 @@ below were found. N1 and N3 are mended here; the others have their pending rows.
      - Not mended yet.
      - Pending: logic_reference_loss.
    * - N5
-     - The ripple jitter at slow has under 1 % margin, most of it from div6_tspc's input swing.
-     - moderate
-     - Not mended yet.
-     - Pending: div6_ripple.
+     - The locked transistor loop gave 5.99 ps pp of ripple jitter at slow, the model 3.97.
+     - serious
+     - Pump at 120 uA; model uses 10 MHz tones and the running pump's gain.
+     - ``ripple``, ``model``.
    * - N6
      - The QVCO's phase noise at 1 MHz is 13 to 30 dB above an LC oscillator's, from the feed's mirror.
      - moderate

@@ -19,13 +19,20 @@ The product of pump gain, R and Kvco sets the crossover, and it is 1.4 to 1.8 ti
 
 ## Fix
 
-Not made yet. With every other part as measured, the model gives the following bandwidth (MHz) and peaking (dB) at each corner. These are model estimates from the fitted parameters, not bench runs.
+The pump now runs at 120 uA, with its source and sink units at 0.6 of their width so that the current
+densities and headroom stay as they were (note: ripple jitter of the transistor loop, where a 10 MHz
+supply ripple made the change necessary). The table above is from the 200 uA pump. With 120 uA the
+model bench gives the figures below (model, parameters from the schematic at each corner). The loop
+takes the gain of a running pump, measured with fb's phase swung by 3 ps at 10 MHz about the lock
+point, which is 1.30 to 1.36 times the slope of single comparisons at -10 and +10 ps.
 
-| change | typical | slow | fast |
+| figure | typical | slow | fast |
 |---|---|---|---|
-| none | 4.82, 0.51 | 5.76, 0.38 | 4.37, 0.66 |
-| pump current x 0.75 | 3.51, 0.64 | 4.15, 0.48 | 3.22, 0.83 |
-| pump current x 0.6 (about 120 uA nominal) | 2.78, 0.76 | 3.24, 0.58 | 2.57, 0.98 |
-| R x 0.6 | 2.81, 1.13 | 3.17, 0.86 | 2.68, 1.44 |
+| single-comparison gain over 120 uA | 1.05 | 1.07 | 1.08 |
+| running pump's gain over that | 1.31 | 1.30 | 1.36 |
+| closed-loop bandwidth (MHz) | 3.23 | 3.93 | 3.00 |
+| peaking (dB) | 0.68 | 0.50 | 0.87 |
 
-A pump current of about 0.6 times brings every corner inside the window with the peaking under 1 dB, though only just at the fast corner, whereas a smaller R alone lets the peaking exceed 1 dB. A lower current raises the pump's noise share and its offset in picoseconds, so the choice goes with the noise budget, which is not written yet.
+Every corner is inside the 2 to 4 MHz window with the peaking under 1 dB. vtune still sees 0.82 to
+0.86 pF against the 0.7 pF that the filter was sized for, and C2 stays as it is, because the peaking at
+fast leaves little room.
