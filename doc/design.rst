@@ -132,9 +132,9 @@ through the error transfer, the lane drivers directly, the tap, the CML dividers
 through the loop, and the detector on vclk through vreg's transfer and the loop (note: model bench).
 
 With the 120 uA pump the bandwidth is 3.23, 3.93 and 3.00 MHz at typical, slow and fast and the
-peaking 0.68, 0.50 and 0.87 dB. The ripple jitter is 2.79, 1.96 and 3.51 ps pp (model), within 4 % of
+peaking 0.68, 0.50 and 0.87 dB. The ripple jitter is 2.79, 1.96 and 3.51 ps pp (model), within 5 % of
 the ``ripple`` bench on transistors, which runs the whole loop locked with the ripple on vdd and gives
-RIPPLE_FIGS ps pp (note: ripple jitter of the transistor loop). At fast most of it is outside the loop,
+2.94, 2.02 and 3.60 ps pp (note: ripple jitter of the transistor loop). At fast most of it is outside the loop,
 in the lane drivers' delay on vdd and the oscillator's pushing at 10 MHz, which is 33 MHz/V there against
 3.7 MHz/V at DC.
 
@@ -143,7 +143,7 @@ sensitivity function, read from 2 ps charge kicks at 20 phases on a primary, a s
 and from ``.noise`` of the gm devices at 24 bias points of one cycle, of the coils' loss and of the feed.
 The pump's noise comes from ``.noise`` with both switches on and off, weighted by the overlap in lock, and
 the edges of the dividers, the detector and the clock buffers are a kT/C estimate at their slopes. The
-model bench shapes each source through its fitted loop: RJ_TYP, 0.24 and 0.61 ps rms at typical, slow and
+model bench shapes each source through its fitted loop: 0.45, 0.24 and 0.61 ps rms at typical, slow and
 fast. The QVCO's share, up to 0.59 ps at fast, comes from the feed's shared mirror noise and is over the
 plan's 0.10 ps (note: noise budget).
 
@@ -280,8 +280,8 @@ minutes on 8 cores.
    * - ``ripple``, the whole transistor loop locked with the ripple
      - 3
      - 545 (a 45 ns start run, 500 ns closed)
-     - RIPPLE_MIN (``signoff sim`` here)
-     - RIPPLE_SUM
+     - 34 to 39 (``signoff sim`` here, four runs sharing the cores)
+     - 110
      - within the loop's
 
    * - ``tune``
@@ -362,10 +362,10 @@ minutes on 8 cores.
      - 50 for ten faults
 
    * - sum of the runs built, against 960 CPU-minutes in CI's 120 and 720 in its 90
-     - 77
+     - 80
      -
      -
-     - 448
+     - about 580
      -
    * - still to come: agreement, 100 ns of the transistor loop after a phase step
      - 3
@@ -390,10 +390,12 @@ minutes on 8 cores.
      -
      -
      -
-     - about 645
+     - about 780
      - about 715
 
-The runs built summed 448 minutes and ``.ci/run`` took 59.6 minutes on a clean clone here; the
+The ripple bench and the model bench's 10 MHz runs were timed with ``signoff sim`` here and add about
+130 minutes to the 448 of CI's run of commit 18b9888, which puts the sum with the rows to come about 65
+minutes over the plan. The runs built then summed 448 minutes and ``.ci/run`` took 59.6 minutes on a clean clone here; the
 project's CI took 78.5 minutes on commit 6480339, whose runs summed 473 minutes on this machine. The
 whole transistor loop at typical (25.1 minutes) sets the length of
 the ``kisqua`` configuration with the tankcore and monitor runs beside it; the ``qvco_core``

@@ -71,8 +71,8 @@ were made on commit 1cc87ec or later, with the same cells.
 | closed-loop peaking, model (dB) | 0.68 | 0.50 | 0.87 | at most 1 (stretch) | `model` |
 | Kvco at lock; detector-pump gain over 120 uA, single comparisons and running pump | -194.6; 1.05, 1.38 | -204.6; 1.07, 1.39 | -189.1; 1.08, 1.47 | | `model` |
 | jitter for 20 mV pp at 10 MHz on vdd, model (ps pp) | 2.79 | 1.96 | 3.51 | at most 4 | `model` |
-| jitter of i_p for 20 mV pp at 10 MHz on vdd, whole loop locked (ps pp) | RT | RS | RF | at most 4 (own row) | `ripple` |
-| random jitter, 10 kHz to 100 MHz, model estimate (ps rms) | RJ_TYP | 0.24 | 0.61 | at most 1.5 | `model` |
+| jitter of i_p for 20 mV pp at 10 MHz on vdd, whole loop locked (ps pp) | 2.94 | 2.02 | 3.60 | at most 4 (own row) | `ripple` |
+| random jitter, 10 kHz to 100 MHz, model estimate (ps rms) | 0.45 | 0.24 | 0.61 | at most 1.5 | `model` |
 | QVCO free-running phase noise at 1 MHz, estimate (dBc/Hz) | -96.1 | -109.2 | -93.5 | | `model` |
 | quadrature error before and after the trim search, +1 % coil mismatch (deg) | +3.13, +0.26 | +2.35, +0.57 | +3.60, +0.36 | at most 2.0 after trim | `tankcore` |
 | quadrature error before and after the trim search, -1 % coil mismatch (deg) | -2.93, +0.23 | -2.07, +0.47 | -3.36, +0.21 | at most 2.0 after trim | `tankcore` |
@@ -86,7 +86,7 @@ were made on commit 1cc87ec or later, with the same cells.
 | vclk move when the ring starts and stops (mV) | -11.0, +11.8 | -12.7, +13.5 | -8.9, +9.4 | within 20 (own row) | `vreg_step` |
 | QVCO frequency change 20 to 60 ns after its start (MHz) | 0.05 | 0.08 | 0.11 | within 0.2 (own row) | `qvco_settle` |
 
-The ripple rows are met on transistors and in the model, which agree within 4 %. At 200 uA the pump
+The ripple rows are met on transistors and in the model, which agree within 5 %. At 200 uA the pump
 made the loop 4.4 to 5.8 MHz wide, and the whole loop gave 5.99 ps pp at slow, mostly div6_tspc's delay
 through its input swing, which follows vdd, carried to the output by the loop. At 120 uA the loop is 3.0
 to 3.9 MHz wide. Fast has the least margin, because its jitter is mostly the lane drivers' own delay on

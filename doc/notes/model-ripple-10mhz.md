@@ -28,11 +28,11 @@ With the 120 uA pump (model, parameters from the schematic, `signoff sim signoff
 
 | corner | model (ps pp) | transistors (ps pp) | model over transistors |
 |---|---|---|---|
-| typical | 2.79 | not yet in | |
-| slow | 1.96 | 1.89 | 1.04 |
-| fast | 3.51 | 3.58 | 0.98 |
+| typical | 2.79 | 2.94 | 0.95 |
+| slow | 1.96 | 2.02 | 0.97 |
+| fast | 3.51 | 3.60 | 0.98 |
 
-The transistor figures come from the ripple bench on commit 1cc87ec (schematic), runs r2_slow and r2_fast. The fast run's record still held the loop's settling from its start, and its fit leaves 1.0 ps rms, so that figure is a first reading. With I_eff in the loop the model gives 1.68 ps pp at slow, 11 % below the transistors.
+The transistor figures come from the ripple bench on commit b1202be (schematic, `signoff sim` at each corner, record 300 to 500 ns, fit residual 0.02 to 0.16 ps rms), on the same cells. With I_eff in the loop the model gives 1.68 ps pp at slow, 17 % below the transistors.
 
 ## Still open
 

@@ -44,13 +44,30 @@ the closed loop, so both fall with the loop gain at 10 MHz.
 
 ## Fix
 
-The pump runs at 120 uA. RIPPLE_TABLE
+The pump runs at 120 uA. The ripple bench on the committed cells (schematic, `signoff sim` of `ripple` at
+each corner, commit b1202be, record 300 to 500 ns) and the model bench with the running pump's gain
+(commit b3eeac2, model with parameters from the schematic) give:
 
-The loop bandwidth is now BW_TEXT. The pump bench's rows hold at every corner (lock offset at most 13.7
-ps, release charge at most 1.14 fC, parked within 4.3 mV of vref, spur at most -77.9 dBc). The loop
-locks at every corner: the whole loop at typical with a static phase error of 3.31 ps and a vtune span
-of 1.21 mV over the last 20 cycles (the slower loop is still closing its R C1 tail at 320 ns), and the
-two-run substitute at slow and fast. The release-charge row now allows 2.4 fC, the 120 uA pump's
-charge for 20 ps, in place of 4 fC.
+| corner | ripple bench (ps pp) | fit residual (ps rms) | model bench (ps pp) | model over transistors |
+|---|---|---|---|---|
+| typical | 2.94 | 0.08 | 2.79 | 0.95 |
+| slow | 2.02 | 0.02 | 1.96 | 0.97 |
+| fast | 3.60 | 0.16 | 3.51 | 0.98 |
 
-MODEL_TEXT
+Slow, which missed by 2 ps, now has the most margin. Fast has the least, because its jitter is mostly
+outside the loop. There the lane drivers' own delay on vdd gives 1.82 ps and the oscillator's pushing
+at 10 MHz (33 MHz/V, against 3.7 MHz/V at DC) 1.94 ps (model terms), and a narrower loop does not
+reduce either.
+
+The bandwidth is now 3.23, 3.93 and 3.00 MHz with 0.68, 0.50 and 0.87 dB of peaking (model). The pump
+bench's rows hold at every corner (lock offset at most 13.7 ps, release charge at most 1.14 fC, parked
+within 4.3 mV of vref, spur at most -77.9 dBc). The loop locks at every corner: the whole loop at
+typical with a static phase error of 3.31 ps and a vtune span of 1.21 mV over the last 20 cycles (the
+slower loop is still closing its filter-zero tail at 320 ns), and the two-run substitute at slow and
+fast, whose settling runs end 21.8 and 13.1 ps from lock. The release-charge row now allows 2.4 fC, the
+120 uA pump's charge for 20 ps, in place of 4 fC.
+
+The model missed the transistors for two more reasons, which its bench now measures (note: model's
+ripple jitter at 10 MHz). Its slopes came from DC supply steps, and the drivers' AC-coupled self-bias
+and the oscillator's pushing respond differently at 10 MHz. It also took the detector and pump's gain
+from single comparisons at -10 and +10 ps, while a running pump gains 1.30 to 1.36 times that.
