@@ -621,20 +621,27 @@ def measure_pump(runner, vlock, c_tank, vdd):
 PUMP_RIPPLE_COLUMNS = ("time", "ref", "fb", "iq", "supply", "rail")
 
 
-def pump_skew(data, vdd, start, stop):
-    """Mean of fb less ref at the detector's inputs over the reference edges between start and stop."""
+NUMBERS = {2: "two", 8: "eight"}
+
+
+def edge_skews(data, vdd, start, stop, least):
+    """The reference edges between start and stop and fb less ref at each, at the detector's inputs."""
     time = data["time"]
     rail = window_mean(time, data["rail"], time[0], time[-1])
     refs = crossings(time, data["ref"], vdd / 2, "rise")
     refs = refs[(refs >= start) & (refs <= stop)]
     fbs = crossings(time, data["fb"], rail / 2, "rise")
-    if refs.size < 2 or fbs.size < 2:
-        raise ModelError(f"{refs.size} reference and {fbs.size} fb edges, at least two of each needed")
-    nearest = fbs[np.argmin(np.abs(fbs[None, :] - refs[:, None]), axis=1)]
-    skews = nearest - refs
+    if refs.size < least or fbs.size < least:
+        raise ModelError(f"{refs.size} reference and {fbs.size} fb edges, at least {NUMBERS[least]} of each needed")
+    skews = fbs[np.argmin(np.abs(fbs[None, :] - refs[:, None]), axis=1)] - refs
     if np.any(np.abs(skews) > 0.5e-9):
         raise ModelError("a reference edge has no fb edge within 0.5 ns")
-    return float(np.mean(skews))
+    return refs, skews
+
+
+def pump_skew(data, vdd, start, stop):
+    """Mean of fb less ref at the detector's inputs over the reference edges between start and stop."""
+    return float(np.mean(edge_skews(data, vdd, start, stop, 2)[1]))
 
 
 def pump_tones(data, vdd, start, stop, icp_eff):
@@ -654,15 +661,7 @@ def pump_gain_tone(data, vdd, start, stop):
     edges and the current averaged over the reference periods centred on them.
     """
     time = data["time"]
-    rail = window_mean(time, data["rail"], time[0], time[-1])
-    refs = crossings(time, data["ref"], vdd / 2, "rise")
-    refs = refs[(refs >= start) & (refs <= stop)]
-    fbs = crossings(time, data["fb"], rail / 2, "rise")
-    if refs.size < 8 or fbs.size < 8:
-        raise ModelError(f"{refs.size} reference and {fbs.size} fb edges, at least eight of each needed")
-    skews = fbs[np.argmin(np.abs(fbs[None, :] - refs[:, None]), axis=1)] - refs
-    if np.any(np.abs(skews) > 0.5e-9):
-        raise ModelError("a reference edge has no fb edge within 0.5 ns")
+    refs, skews = edge_skews(data, vdd, start, stop, 8)
     error = tone(refs, skews)
     if abs(error) < 0.2e-12:
         raise ModelError(f"fb less ref swings by {abs(error) * 1e12:.3f} ps, too little for a gain")
